@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Leeson estimate of snapquad's phase noise from the tank's noise current.
+
+    leeson.py --f0 HZ --q Q --rp OHM (--power W | --amp V)
+              (--inoise A2/HZ | --inoise-from LOG) [--offset HZ]
+
+Single-sideband phase noise at offset df from the carrier f0, for a tank of
+parallel resistance R_p, loaded quality factor Q and carrier amplitude A,
+driven by a total noise current density S_i (A^2/Hz) at the tank:
+
+    L(df) = 10 log10( (S_i R_p^2 / A^2) * (f0 / (2 Q df))^2 )   dBc/Hz
+
+S_i R_p^2 is the noise voltage density on the tank; half of it is phase
+noise, and relative to the carrier's A^2 / 2 that gives S_i R_p^2 / A^2.
+With thermal noise alone (S_i = 4 k T F / R_p) this is Leeson's 2 F k T / P. The tank's
+response gives the (f0 / (2 Q df))^2 rise inside its half bandwidth
+f0 / (2 Q), so the formula holds only for df below that; offsets at or above
+it are refused. No flicker corner and no noise floor: this is an estimate,
+and it is printed as one. With --power P (W, in the tank) the amplitude is
+A = sqrt(2 P R_p).
+
+S_i comes from ngspice `.noise` at the tank, printed by the deck as the line
+`inoise_tank = value`; --inoise-from reads the last such line of a log.
+
+Output: one line `pn_<offset>_dbc = value`, e.g. pn_10m_dbc for 10 MHz (m is
+MHz here, as in the specification's figure names). Errors go to stderr with
+exit status 1; usage errors exit 2.
+"""
+
+import argparse
+import math
+import re
+import sys
+
+
+def leeson_dbc(f0, q, rp, amp, s_i, df):
+    """L(df) in dBc/Hz from the formula in the module's docstring."""
+    return 10.0 * math.log10((s_i * rp ** 2 / amp ** 2) * (f0 / (2.0 * q * df)) ** 2)
+
+
+def figure_name(df):
+    """pn_10m_dbc for 10 MHz, pn_100k_dbc for 100 kHz, pn_1g_dbc for 1 GHz."""
+    for scale, suffix in ((1e9, "g"), (1e6, "m"), (1e3, "k"), (1.0, "")):
+        n = df / scale
+        if n >= 1.0 and abs(n - round(n)) < 1e-9 * n:
+            return f"pn_{int(round(n))}{suffix}_dbc"
+    return f"pn_{df:g}hz_dbc".replace(".", "p")
+
+
+_INOISE = re.compile(r"^\s*inoise_tank\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def inoise_from_log(path):
+    try:
+        with open(path, encoding="latin-1") as f:
+            values = [m.group(1) for m in map(_INOISE.match, f) if m]
+    except OSError as e:
+        raise ValueError(f"{path}: cannot read: {e.strerror}") from None
+    if not values:
+        raise ValueError(f"{path}: no 'inoise_tank = value' line")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise ValueError(f"{path}: unparseable inoise_tank value {values[-1]!r}") from None
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="leeson.py", description="Leeson phase-noise estimate.")
+    ap.add_argument("--f0", type=float, required=True, help="carrier frequency, Hz")
+    ap.add_argument("--q", type=float, required=True, help="loaded tank Q")
+    ap.add_argument("--rp", type=float, required=True, help="tank parallel resistance, ohm")
+    carrier = ap.add_mutually_exclusive_group(required=True)
+    carrier.add_argument("--power", type=float, help="carrier power in the tank, W")
+    carrier.add_argument("--amp", type=float, help="tank voltage amplitude, V")
+    noise = ap.add_mutually_exclusive_group(required=True)
+    noise.add_argument("--inoise", type=float, help="noise current density at the tank, A^2/Hz")
+    noise.add_argument("--inoise-from", metavar="LOG",
+                       help="ngspice log holding 'inoise_tank = value'")
+    ap.add_argument("--offset", type=float, default=10e6, help="offset, Hz (default 10 MHz)")
+    args = ap.parse_args(argv)
+
+    try:
+        s_i = args.inoise if args.inoise_from is None else inoise_from_log(args.inoise_from)
+        named = {"f0": args.f0, "q": args.q, "rp": args.rp, "offset": args.offset,
+                 "inoise": s_i}
+        named["power" if args.power is not None else "amp"] = \
+            args.power if args.power is not None else args.amp
+        for name, value in named.items():
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"--{name} must be a positive number, got {value}")
+        amp = args.amp if args.amp is not None else math.sqrt(2.0 * args.power * args.rp)
+        half_bw = args.f0 / (2.0 * args.q)
+        if args.offset >= half_bw:
+            raise ValueError(f"offset {args.offset:g} Hz is not below the tank's half "
+                             f"bandwidth f0/(2Q) = {half_bw:g} Hz, where the formula ends")
+    except ValueError as e:
+        print(f"leeson.py: error: {e}", file=sys.stderr)
+        return 1
+    pn = leeson_dbc(args.f0, args.q, args.rp, amp, s_i, args.offset)
+    print(f"leeson.py: Leeson estimate (no flicker corner, no floor): A = {amp:.4g} V, "
+          f"S_i = {s_i:.4g} A^2/Hz, offset {args.offset:g} Hz", file=sys.stderr)
+    print(f"{figure_name(args.offset)} = {pn:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

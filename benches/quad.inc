@@ -1,0 +1,47 @@
+* snapquad whole-circuit run, shared by quad and skew
+.param vtune_set=1.1
+* Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
+* S = 1.2e-22 A2/Hz is the tank's thermal noise from the pnoise bench's .noise run at typical.
+.param noise_step=0.5p noise_sigma=11u
+
+* supply, 0.2 ohm source
+vsupply vsup 0 {vdd}
+rsupply vsup vcc 0.2
+
+* reference current, also present with EN low
+iref vcc iref 0.5m
+riref vcc iref 1meg
+
+* enable through 1 kohm, 20 ps edges, high from 0.1 ns to 3.0 ns
+ven en_src 0 pulse(0 {vdd} 0.1n 20p 20p 2.88n 10n)
+ren en_src en 1k
+
+* tuning voltage through the loop-filter resistance
+vtune_src vtune_in 0 {vtune_set}
+rtune vtune_in vtune 1k
+
+* 50 ohm loads and the 100 ohm differential load
+rl_ip out_ip 0 50
+rl_qp out_qp 0 50
+rl_in out_in 0 50
+rl_qn out_qn 0 50
+rl_h out_hp out_hn 100
+
+* seeded tank noise, so that growth starts from noise alone
+inoise_ip 0 b_ip dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+inoise_qp 0 b_qp dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+inoise_in 0 b_in dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+.options method=gear reltol=1e-4
+.save v(vsup) i(vsupply) v(vcc) v(en) v(vbn) v(vtune)
+.save v(out_ip) v(out_qp) v(out_in) v(out_qn) v(out_hp) v(out_hn)
+.save v(b_ip) v(b_qp) v(b_in) v(b_qn)
+.include benches/stress_save.inc
+.tran 0.1p 3.4n 0 0.1p
+
+.control
+run
+.include benches/stress_vectors.inc
+write quad.raw v(vsup) i(vsupply) v(vcc) v(en) v(vbn) v(out_ip) v(out_qp) v(out_in) v(out_qn) v(out_hp) v(out_hn) v(b_ip) v(b_qp) v(b_in) v(b_qn) $stressvecs
+.endc

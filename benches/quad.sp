@@ -1,0 +1,3 @@
+snapquad quad bench
+.include spice/snapquad.spice
+.include benches/quad.inc

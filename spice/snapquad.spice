@@ -1,0 +1,59 @@
+* snapquad top level
+
+* This is a netlist fragment, not a subcircuit: benches drive its pins (vcc, iref, en, vtune),
+* load its outputs (out_ip, out_qp, out_in, out_qn, out_hp, out_hn) and probe or disturb the
+* tank nodes by name. VEE is node 0.
+
+.include snapquad_core.spice
+.include snapquad_bias.spice
+.include snapquad_var.spice
+.include snapquad_efbuf.spice
+.include snapquad_hbuf.spice
+.include passives.spice
+
+* bias
+xbias iref en vbn vbp vbe vbh vcas vgv vcc 0 snapquad_bias
+
+* oscillator core and star-connected coils
+xcore b_ip b_qp b_in b_qn p cm_i cm_q vbn vbp vcc 0 snapquad_core
+xl_ip b_ip p 0 snapquad_coil
+xl_qp b_qp p 0 snapquad_coil
+xl_in b_in p 0 snapquad_coil
+xl_qn b_qn p 0 snapquad_coil
+
+* tuning
+xvar_ip b_ip vtune vgv 0 snapquad_var
+xvar_qp b_qp vtune vgv 0 snapquad_var
+xvar_in b_in vtune vgv 0 snapquad_var
+xvar_qn b_qn vtune vgv 0 snapquad_var
+
+* 80 GHz outputs
+xbuf_ip b_ip out_ip vbn vbe vcc 0 snapquad_efbuf
+xbuf_qp b_qp out_qp vbn vbe vcc 0 snapquad_efbuf
+xbuf_in b_in out_in vbn vbe vcc 0 snapquad_efbuf
+xbuf_qn b_qn out_qn vbn vbe vcc 0 snapquad_efbuf
+
+* 160 GHz output
+xhbuf cm_i cm_q hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
+xxfmr hc_p hc_n vcc out_hp out_hn 0 snapquad_xfmr
+
+* estimated wire loads, pre-layout
+* Tank and common-mode nets run about 40 um to the varactors and buffers at 0.08 fF/um.
+xw_bip b_ip 0 cparasitic c=3f
+xw_bqp b_qp 0 cparasitic c=3f
+xw_bin b_in 0 cparasitic c=3f
+xw_bqn b_qn 0 cparasitic c=3f
+xw_p p 0 cparasitic c=2f
+xw_cmi cm_i 0 cparasitic c=3f
+xw_cmq cm_q 0 cparasitic c=3f
+xw_hcp hc_p 0 cparasitic c=4f
+xw_hcn hc_n 0 cparasitic c=4f
+* Output nets reach the pads over about 100 um.
+xw_oip out_ip 0 cparasitic c=8f
+xw_oqp out_qp 0 cparasitic c=8f
+xw_oin out_in 0 cparasitic c=8f
+xw_oqn out_qn 0 cparasitic c=8f
+xw_ohp out_hp 0 cparasitic c=8f
+xw_ohn out_hn 0 cparasitic c=8f
+* VBN spans the macro to reach every tail.
+xw_vbn vbn 0 cparasitic c=20f
