@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Leeson estimate of snapquad's phase noise from the tank's noise current.
 
-    leeson.py --f0 HZ --q Q --rp OHM (--power W | --amp V)
-              (--inoise A2/HZ | --inoise-from LOG) [--offset HZ]
+    leeson.py --f0 HZ --q Q --rp OHM (--power W | --amp V) --inoise A2/HZ [--offset HZ]
+    leeson.py --from-log LOG [--offset HZ]
 
 Single-sideband phase noise at offset df from the carrier f0, for a tank of
 parallel resistance R_p, loaded quality factor Q and carrier amplitude A,
@@ -19,8 +19,9 @@ it are refused. No flicker corner and no noise floor: this is an estimate,
 and it is printed as one. With --power P (W, in the tank) the amplitude is
 A = sqrt(2 P R_p).
 
-S_i comes from ngspice `.noise` at the tank, printed by the deck as the line
-`inoise_tank = value`; --inoise-from reads the last such line of a log.
+S_i comes from ngspice `.noise` at the tank. --from-log reads the lines
+f0_hz, q_tank, rp_tank, amp_tank and inoise_tank that the pnoise deck
+prints, for whatever the options leave out.
 
 Output: one line `pn_<offset>_dbc = value`, e.g. pn_10m_dbc for 10 MHz (m is
 MHz here, as in the specification's figure names). Errors go to stderr with
@@ -47,58 +48,73 @@ def figure_name(df):
     return f"pn_{df:g}hz_dbc".replace(".", "p")
 
 
-_INOISE = re.compile(r"^\s*inoise_tank\s*=\s*(\S+)\s*$", re.IGNORECASE)
+LOG_NAMES = {"f0": "f0_hz", "q": "q_tank", "rp": "rp_tank", "amp": "amp_tank", "inoise": "inoise_tank"}
 
 
-def inoise_from_log(path):
+def values_from_log(path):
+    """The last 'name = value' line of each of LOG_NAMES in a deck's log."""
+    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+    wanted = {log: option for option, log in LOG_NAMES.items()}
+    found = {}
     try:
         with open(path, encoding="latin-1") as f:
-            values = [m.group(1) for m in map(_INOISE.match, f) if m]
+            for match in filter(None, map(pattern.match, f)):
+                if match.group(1).lower() in wanted:
+                    found[wanted[match.group(1).lower()]] = match.group(2)
     except OSError as e:
         raise ValueError(f"{path}: cannot read: {e.strerror}") from None
-    if not values:
-        raise ValueError(f"{path}: no 'inoise_tank = value' line")
-    try:
-        return float(values[-1])
-    except ValueError:
-        raise ValueError(f"{path}: unparseable inoise_tank value {values[-1]!r}") from None
+    values = {}
+    for option, text in found.items():
+        try:
+            values[option] = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: unparseable {LOG_NAMES[option]} value {text!r}") from None
+    return values
 
 
 def main(argv):
     ap = argparse.ArgumentParser(prog="leeson.py", description="Leeson phase-noise estimate.")
-    ap.add_argument("--f0", type=float, required=True, help="carrier frequency, Hz")
-    ap.add_argument("--q", type=float, required=True, help="loaded tank Q")
-    ap.add_argument("--rp", type=float, required=True, help="tank parallel resistance, ohm")
-    carrier = ap.add_mutually_exclusive_group(required=True)
-    carrier.add_argument("--power", type=float, help="carrier power in the tank, W")
-    carrier.add_argument("--amp", type=float, help="tank voltage amplitude, V")
-    noise = ap.add_mutually_exclusive_group(required=True)
-    noise.add_argument("--inoise", type=float, help="noise current density at the tank, A^2/Hz")
-    noise.add_argument("--inoise-from", metavar="LOG",
-                       help="ngspice log holding 'inoise_tank = value'")
+    ap.add_argument("--f0", type=float, help="carrier frequency, Hz")
+    ap.add_argument("--q", type=float, help="loaded tank Q")
+    ap.add_argument("--rp", type=float, help="tank parallel resistance, ohm")
+    ap.add_argument("--power", type=float, help="carrier power in the tank, W")
+    ap.add_argument("--amp", type=float, help="tank voltage amplitude, V")
+    ap.add_argument("--inoise", type=float, help="noise current density at the tank, A^2/Hz")
+    ap.add_argument("--from-log", metavar="LOG",
+                    help="ngspice log whose f0_hz, q_tank, rp_tank, amp_tank and inoise_tank "
+                         "lines give what the options leave out")
     ap.add_argument("--offset", type=float, default=10e6, help="offset, Hz (default 10 MHz)")
     args = ap.parse_args(argv)
 
     try:
-        s_i = args.inoise if args.inoise_from is None else inoise_from_log(args.inoise_from)
-        named = {"f0": args.f0, "q": args.q, "rp": args.rp, "offset": args.offset,
-                 "inoise": s_i}
-        named["power" if args.power is not None else "amp"] = \
-            args.power if args.power is not None else args.amp
+        named = {option: getattr(args, option) for option in ("f0", "q", "rp", "amp", "power", "inoise")}
+        if args.power is not None and args.amp is not None:
+            raise ValueError("give --power or --amp, not both")
+        if args.from_log is not None:
+            for option, value in values_from_log(args.from_log).items():
+                if named[option] is None and not (option == "amp" and args.power is not None):
+                    named[option] = value
+        if named["amp"] is None and named["power"] is None:
+            raise ValueError("the carrier needs --amp or --power (or amp_tank in the log)")
+        named = {option: value for option, value in named.items() if option not in ("amp", "power") or value is not None}
+        missing = [option for option, value in named.items() if value is None]
+        if missing:
+            raise ValueError("missing " + ", ".join(f"--{option}" for option in missing))
+        named["offset"] = args.offset
         for name, value in named.items():
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"--{name} must be a positive number, got {value}")
-        amp = args.amp if args.amp is not None else math.sqrt(2.0 * args.power * args.rp)
-        half_bw = args.f0 / (2.0 * args.q)
+        amp = named["amp"] if "amp" in named else math.sqrt(2.0 * named["power"] * named["rp"])
+        half_bw = named["f0"] / (2.0 * named["q"])
         if args.offset >= half_bw:
             raise ValueError(f"offset {args.offset:g} Hz is not below the tank's half "
                              f"bandwidth f0/(2Q) = {half_bw:g} Hz, where the formula ends")
     except ValueError as e:
         print(f"leeson.py: error: {e}", file=sys.stderr)
         return 1
-    pn = leeson_dbc(args.f0, args.q, args.rp, amp, s_i, args.offset)
+    pn = leeson_dbc(named["f0"], named["q"], named["rp"], amp, named["inoise"], args.offset)
     print(f"leeson.py: Leeson estimate (no flicker corner, no floor): A = {amp:.4g} V, "
-          f"S_i = {s_i:.4g} A^2/Hz, offset {args.offset:g} Hz", file=sys.stderr)
+          f"S_i = {named['inoise']:.4g} A^2/Hz, offset {args.offset:g} Hz", file=sys.stderr)
     print(f"{figure_name(args.offset)} = {pn:.2f}")
     return 0
 

@@ -25,7 +25,7 @@ mean. t_settle_ns runs from the EN edge to the end of the last unsettled
 OUT_IP period before EN falls (the first period's start if none is). A run
 still unsettled at its end (the last period, or v(vbn) at the window's end)
 gives the run's length from the EN edge for that figure. off_power_mw is
-over the run's last 0.2 ns, which must have EN low.
+over the EN-low stretch from the run's start to just before EN rises.
 
 tune. Per file: f from the last 12 periods of OUT_IP, whose amplitude must
 be at least 0.99 of that of the 12 periods before; phase error over the
@@ -70,7 +70,9 @@ ENVELOPE_MIN_RATIO = 0.99   # last tune window against the one before
 BIAS_BAND = 0.05            # t_bias: band around the final v(vbn)
 SETTLE_PHASE_DEG = 5.0      # t_settle: largest phase error of a settled period
 SETTLE_AMP_RATIO = 0.5      # t_settle: least OUT_IP amplitude of a settled period
-OFF_WINDOW_S = 0.2e-9       # off_power: the run's last 0.2 ns
+OFF_LEAST_S = 10e-12        # off_power: least EN-low stretch before EN rises
+OFF_MARGIN_S = 2e-12        # off_power: stop this long before EN leaves its low level
+OFF_EN_SHARE = 0.05         # off_power: EN's low level, as a share of v(vcc)
 PERIOD_TOLERANCE = 0.2      # a period in the window may differ this much from the mean
 R_P160 = 100.0              # load between OUT_HP and OUT_HN, ohm
 
@@ -492,14 +494,16 @@ def measure_quad(path):
     fig["t_settle_ns"] = 1e9 * settle_time(run, t, outs, cross, t_rise, t_fall, amp[0])
 
     fig["power_mw"] = 1e3 * time_mean(t, power, w0, w1)
-    off0 = t[-1] - OFF_WINDOW_S
-    if off0 < max(t[0], t_fall):
-        raise MeasureError(f"{path}: run ends {(t[-1] - t_fall) * 1e9:.4g} ns after EN "
-                           f"falls; off power needs its last 0.2 ns with EN low")
-    en_level = run.vec("v(en)") - 0.5 * run.vec("v(vcc)")
-    if np.any(en_level[t >= off0] >= 0) or np.interp(off0, t, en_level) >= 0:
-        raise MeasureError(f"{path}: EN is not low throughout the run's last 0.2 ns")
-    fig["off_power_mw"] = 1e3 * time_mean(t, power, off0, t[-1])
+    # The run starts from its EN-low operating point, so the stretch before EN
+    # rises is the settled off state; after EN falls the tails are still discharging.
+    en_low = run.vec("v(en)") - OFF_EN_SHARE * run.vec("v(vcc)")
+    leaving = level_crossings(t, en_low, rising=True)
+    leaving = leaving[leaving <= t_rise]
+    off1 = (leaving[0] if len(leaving) else t_rise) - OFF_MARGIN_S
+    if off1 - t[0] < OFF_LEAST_S:
+        raise MeasureError(f"{path}: EN rises {(t_rise - t[0]) * 1e9:.4g} ns into the run; "
+                           f"off power needs {OFF_LEAST_S * 1e9:.3g} ns of EN low before it")
+    fig["off_power_mw"] = 1e3 * time_mean(t, power, t[0], off1)
     fig.update(peaks)
     note(f"{path}: EN {t_rise * 1e9:.4f} to {t_fall * 1e9:.4f} ns, window "
          f"{w0 * 1e9:.4f} to {w1 * 1e9:.4f} ns, supply {supply_name}")

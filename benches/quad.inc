@@ -1,5 +1,8 @@
 * snapquad whole-circuit run, shared by quad and skew
-.param vtune_set=1.1
+* VTUNE that brings the nominal circuit nearest 80 GHz at each corner, as the PLL would.
+* The corners differ in supply, so the supply picks the corner. The slow corner runs low
+* and the fast one high even at the ends of the range, so their loops rail.
+.param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.05)}
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
 * S = 1.2e-22 A2/Hz is the tank's thermal noise from the pnoise bench's .noise run at typical.
 .param noise_step=0.5p noise_sigma=11u
@@ -38,7 +41,7 @@ inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 .save v(out_ip) v(out_qp) v(out_in) v(out_qn) v(out_hp) v(out_hn)
 .save v(b_ip) v(b_qp) v(b_in) v(b_qn)
 .include benches/stress_save.inc
-.tran 0.1p 3.4n 0 0.1p
+.tran 0.2p 3.4n 0 0.2p
 
 .control
 run

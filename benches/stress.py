@@ -55,7 +55,7 @@ def volt(name):
 
 def main():
     circuits = subcircuits()
-    saved, lines = set(), []
+    saved, terms = set(), []
 
     # walk every leaf instance of the top netlist
     for instance, nodes, kind in top_instances():
@@ -64,26 +64,34 @@ def main():
         ports = dict(zip(circuits[kind]["ports"], nodes))
         for device, pins, model in circuits[kind]["devices"]:
             where = [node(ports.get(pin, f"{instance}.{pin}")) for pin in pins]
-            label = f"{instance[1:]}_{device[1:]}"
             if model == "npn13g2":
                 collector, base, emitter = map(volt, where[:3])
-                lines.append(f"let vce_{label} = {collector} - {emitter}")
-                lines.append(f"let vbc_{label} = {base} - {collector}")
-                lines.append(f"let veb_{label} = {emitter} - {base}")
+                terms.append(("vce_all", f"{collector} - {emitter}"))
+                terms.append(("vbc_all", f"{base} - {collector}"))
+                terms.append(("veb_all", f"{emitter} - {base}"))
                 saved.update(name for name in where[:3] if name != "0")
             elif model.startswith(("sg13_lv_", "sg13_hv_")):
-                family = "vox" if model.startswith("sg13_lv_") else "voxhv"
+                family = "vox_all" if model.startswith("sg13_lv_") else "voxhv_all"
                 drain, gate, source, bulk = map(volt, where[:4])
-                for terminal, value in (("d", drain), ("s", source), ("b", bulk)):
-                    lines.append(f"let {family}_{label}_{terminal} = {gate} - {value}")
+                for value in (drain, source, bulk):
+                    terms.append((family, f"abs({gate} - {value})"))
                 saved.update(name for name in where[:4] if name != "0")
 
-    if not lines:
+    if not terms:
         sys.exit("stress.py: no npn13G2 or MOS device found under spice/snapquad.spice")
-    names = [line.split()[1] for line in lines]
+
+    # keep one running maximum a family, max(a, b) = (a + b + |a - b|) / 2
+    lines, started = [], set()
+    for family, term in terms:
+        if family in started:
+            lines.append(f"let {family} = ({family} + {term} + abs({family} - ({term}))) / 2")
+        else:
+            lines.append(f"let {family} = {term}")
+            started.add(family)
+    families = sorted(started)
     SAVE.write_text(HEADER + "".join(f".save v({name})\n" for name in sorted(saved)))
-    VECTORS.write_text(HEADER + "\n".join(lines) + "\nset stressvecs = ( " + " ".join(names) + " )\n")
-    print(f"stress.py: {len(names)} vectors from {len(saved)} nodes", file=sys.stderr)
+    VECTORS.write_text(HEADER + "\n".join(lines) + "\nset stressvecs = ( " + " ".join(families) + " )\n")
+    print(f"stress.py: {len(terms)} device voltages from {len(saved)} nodes into {len(families)} vectors", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ ikick_qn b_qn 0 pwl(0 0 23p 0 24p 0.8m 25p 0)
 .options method=gear reltol=1e-4
 .save v(vtune) v(out_ip) v(out_qp) v(out_in) v(out_qn)
 .include benches/stress_save.inc
-.tran 0.1p 1.5n 0 0.1p
+.tran 0.2p 1.5n 0 0.2p
 
 .control
 foreach level 0.5 0.8 1.1 1.4 1.7

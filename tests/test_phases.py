@@ -563,11 +563,11 @@ def test_leeson_reads_deck_log_and_refuses_bad_input(tmp_path):
     log = tmp_path / "noise.log"
     log.write_text("Circuit: pnoise\ninoise_tank = 1.000000e-22\n")
     rc, out, err = run(LEESON, "--f0", "80e9", "--q", "10", "--rp", "100", "--amp", "1",
-                       "--inoise-from", log, "--offset", "1e6")
+                       "--from-log", log, "--offset", "1e6")
     assert rc == 0, err
     check(figures(out), "pn_1m_dbc", -107.959, 0.01)
     for bad in (["--inoise=-1e-22"], ["--inoise", "1e-22", "--offset", "5e9"],
-                ["--inoise-from", tmp_path / "none.log"]):
+                ["--from-log", tmp_path / "none.log"], ["--from-log", log, "--q", "0"]):
         rc, out, err = run(LEESON, "--f0", "80e9", "--q", "10", "--rp", "100", "--amp", "1",
                            *bad)
         assert rc == 1 and out == "" and "error" in err

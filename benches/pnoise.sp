@@ -1,0 +1,69 @@
+snapquad pnoise bench
+.include spice/snapquad.spice
+
+.param vtune_set=1.1 en_level={vdd}
+
+* supply, 0.2 ohm source
+vsupply vsup 0 {vdd}
+rsupply vsup vcc 0.2
+
+* reference current
+iref vcc iref 0.5m
+riref vcc iref 1meg
+
+* enable through 1 kohm
+ven en_src 0 {en_level}
+ren en_src en 1k
+
+* tuning voltage through the loop-filter resistance
+vtune_src vtune_in 0 {vtune_set}
+rtune vtune_in vtune 1k
+
+* 50 ohm loads and the 100 ohm differential load
+rl_ip out_ip 0 50
+rl_qp out_qp 0 50
+rl_in out_in 0 50
+rl_qn out_qn 0 50
+rl_h out_hp out_hn 100
+
+* differential test current across the I tank, zero in DC and transient
+itest b_ip b_in dc 0 ac 1
+
+* quadrature kick for the amplitude run
+ikick_ip 0 b_ip pwl(0 0 20p 0 21p 0.8m 22p 0)
+ikick_in b_in 0 pwl(0 0 20p 0 21p 0.8m 22p 0)
+ikick_qp 0 b_qp pwl(0 0 23p 0 24p 0.8m 25p 0)
+ikick_qn b_qn 0 pwl(0 0 23p 0 24p 0.8m 25p 0)
+
+.options method=gear reltol=1e-4
+
+.control
+* measure carrier and amplitude from a kicked run
+tran 0.2p 1.5n 0 0.2p
+let tank = v(b_ip) - v(b_in)
+meas tran tank_first when tank=0 rise=80
+meas tran tank_last when tank=0 rise=100
+let f0_hz = 20 / (tank_last - tank_first)
+meas tran tank_pp pp tank from=1.1n to=1.5n
+let amp_tank = tank_pp / 2
+print f0_hz amp_tank
+
+* noise current at the tank with the core running, at the carrier
+noise v(b_ip, b_in) itest lin 3 79G 81G
+setplot noise1
+let inoise_tank = inoise_spectrum[1] * inoise_spectrum[1]
+print inoise_tank
+
+* find the loaded tank with the core idle
+alterparam en_level = 0
+reset
+ac lin 401 50G 110G
+let zmag = abs(v(b_ip) - v(b_in))
+let rp_tank = vecmax(zmag)
+let zslope = deriv(zmag)
+meas ac f_tank when zslope=0 fall=1
+meas ac f_lower when zmag=rp_tank/sqrt(2) rise=1
+meas ac f_upper when zmag=rp_tank/sqrt(2) fall=last
+let q_tank = f_tank / (f_upper - f_lower)
+print rp_tank q_tank
+.endc

@@ -1,0 +1,98 @@
+* snapquad bias generator
+
+.subckt snapquad_bias iref en vbn vbp vbe vbh vcas vgv vcc vee
+
+* mirror reference, always on
+xr_ref_collector iref ref_collector vee rppd w=1.0e-6 l=4.76e-6 b=0 ; 1.3k, drops 0.65 V of IREF so the reference sits at Vce 1.0 V
+xq_ref ref_collector ref_base ref_emitter vee npn13G2 Nx=1 ; the unit that every tail copies
+xr_ref_emitter ref_emitter vee vee rppd w=1.0e-6 l=2.0e-6 b=0 ; 585, 600 less the 2% share of the PTAT current that also returns here
+xq_ref_follower ref_follower_collector iref ref_base vee npn13G2 Nx=1 ; beta helper of the reference, same density as the VBN helper
+xr_ref_follower_collector vcc ref_follower_collector vee rppd w=1.0e-6 l=11.34e-6 b=0 ; 3k, 0.45 V drop keeps the helper under Vce 1.2 V
+xr_ref_bleed ref_base vee vee rppd w=0.5e-6 l=14.52e-6 b=0 ; 7.6k, 150 uA through the helper
+xc_iref iref vee cap_cmim w=18e-6 l=18e-6 ; 0.5 pF, absorbs the charge of the helper-base switch at the EN edges
+
+* helper supply clamp
+* The VBN helper collector sits on 2 Vbe + 0.15 V, not on VCC, because with
+* EN low the helper emitter drops to 0.65 V and a VCC collector would see 2 V.
+xr_helper_supply vcc helper_supply vee rppd w=1.0e-6 l=6.31e-6 b=0 ; 1.7k, 0.3 mA left for the clamp at slow
+xq_clamp_upper helper_supply helper_supply clamp_mid vee npn13G2 Nx=1 ; diode
+xq_clamp_lower clamp_mid clamp_mid clamp_foot vee npn13G2 Nx=1 ; diode
+xr_clamp_foot clamp_foot vee vee rppd w=1.0e-6 l=1.97e-6 b=0 ; 580, sets the 0.15 V above 2 Vbe
+xc_helper_supply helper_supply vee cap_cmim w=32e-6 l=32e-6 ; 1.5 pF, supplies the 0.2 pC base charge of the tails at EN rising
+
+* VBN beta helper
+xq_helper helper_supply helper_base vbn vee npn13G2 Nx=1 ; emitter follower, sources the tail base charge at EN rising
+xr_helper_bleed vbn vee vee rppd w=0.5e-6 l=27.56e-6 b=0 ; 14.3k, 80 uA bleed, centred on 70 uA of tail base current to match the reference helper
+xp_run helper_base en_bar iref vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; EN high, helper base on the reference
+xp_park helper_base en trickle_top vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; EN low, helper base on the trickle stack
+
+* trickle stack
+xr_trickle vcc trickle_top vee rppd w=0.5e-6 l=36.7e-6 b=0 ; 19k, about 50 uA
+xq_trickle_helper trickle_top trickle_top trickle_mid vee npn13G2 Nx=1 ; replica of the helper at its EN-low density
+xq_trickle_tail trickle_mid trickle_mid trickle_foot vee npn13G2 Nx=10 ; 5 uA per unit, 1% of the tail density
+xr_trickle_foot trickle_foot vee vee rppd w=4.0e-6 l=0.65e-6 b=0 ; 60, the 600/Nx degeneration of a tail
+
+* EN inverter
+xm_en_up en_bar en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the run switch within 30 ps
+xm_en_down en_bar en vee vee sg13_hv_nmos w=2u l=0.45u ng=1
+
+* cascode gate divider
+xr_gate_top vcc cascode_gate vee rppd w=0.5e-6 l=4.59e-6 b=0 ; 2.5k, cascode gate at 0.95 VCC
+xr_gate_mid cascode_gate sense_gate vee rppd w=0.5e-6 l=14.32e-6 b=0 ; 7.5k, sense cascode gate at 0.8 VCC
+xr_gate_foot sense_gate vee vee rppd w=0.5e-6 l=77.57e-6 b=0 ; 40k
+
+* park node
+* The park level follows a replica of the tail current, so VBP and VBE move
+* with VBN at both EN edges and no switch sits in their path.
+xr_park_top vcc park vee rppd w=1.0e-6 l=39.97e-6 b=0 ; 10.4k, with the foot 0.576 VCC and 6k source resistance
+xr_park_foot park vee vee rppd w=1.0e-6 l=54.29e-6 b=0 ; 14.1k
+xn_sense_cascode park sense_gate sense_collector vee sg13_hv_nmos w=40u l=0.45u ng=4 ; holds the sense Vce under 1.35 V with EN low, triode with EN high
+xq_sense sense_collector vbn sense_emitter vee npn13G2 Nx=1 ; tail replica, pulls the park node down once the tails conduct
+xr_sense sense_emitter vee vee rppd w=0.5e-6 l=5.18e-6 b=0 ; 2.8k, about 110 uA with EN high
+xq_park_clamp helper_supply helper_supply park_clamp vee npn13G2 Nx=1 ; stops the park node near Vbe + 0.1 V
+xr_park_clamp park_clamp park vee rppd w=1.0e-6 l=7.47e-6 b=0 ; 2k, keeps the sense base-collector under 0.4 V forward
+
+* VBP, Vbe replica with EN-low park
+xr_vbp vcc vbp vee rppd w=1.0e-6 l=1.215e-6 b=0 ; 383, puts the core emitters at VCC - 1.08 V for 2 mA a unit
+xn_vbp_cascode vbp cascode_gate vbp_collector vee sg13_hv_nmos w=40u l=0.45u ng=4 ; keeps both sinks between Vce 0.5 and 1.3 V
+xq_vbp vbp_collector vbp_ref vbp_emitter vee npn13G2 Nx=1 ; 0.55 mA, its Vbe tracks the core Vbe
+xq_vbp_park vbp_collector park vbp_emitter vee npn13G2 Nx=1 ; takes over the shared emitter when the park node rises
+xr_vbp_emitter vbp_emitter vee vee rppd w=1.0e-6 l=1.66e-6 b=0 ; 500
+xc_vbp vbp vee cap_cmim w=8e-6 l=8e-6 ; 0.1 pF, small so that VBP keeps up with VBN
+
+* VBE, VCC - 0.35 V with EN-low park
+xr_vbe vcc vbe vee rppd w=1.0e-6 l=1.76e-6 b=0 ; 525, 0.55 mA mirror copy plus the load gives about 0.35 V
+xn_vbe_cascode vbe cascode_gate vbe_collector vee sg13_hv_nmos w=40u l=0.45u ng=4
+xq_vbe vbe_collector ref_base vbe_emitter vee npn13G2 Nx=1 ; mirror copy of IREF
+xq_vbe_park vbe_collector park vbe_emitter vee npn13G2 Nx=1
+xr_vbe_emitter vbe_emitter vee vee rppd w=1.0e-6 l=1.76e-6 b=0 ; 525
+xc_vbe vbe vee cap_cmim w=8e-6 l=8e-6 ; 0.1 pF
+
+* VCAS, cascode bases on VCC
+* The 160 GHz buffer's stack fits at slow only with its cascode bases on VCC.
+xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds 40 uA of base current
+
+* VBH shunt regulator
+xr_vbh vcc vbh vee rppd w=0.5e-6 l=8.95e-6 b=0 ; 4.7k, 125 uA at slow covers the 50 uA load
+xq_vbh_cascode vbh vbh_cascode_base vbh_mid vee npn13G2 Nx=1 ; splits 1.78 V so neither device sees more than 0.95 V
+xq_vbh_shunt vbh_mid vbh_shunt_base vee vee npn13G2 Nx=1
+xr_vbh_top vbh vbh_cascode_base vee rppd w=0.5e-6 l=3.04e-6 b=0 ; 1.7k
+xr_vbh_mid vbh_cascode_base vbh_shunt_base vee rppd w=0.5e-6 l=67.0e-6 b=0 ; 34.7k, with the foot a Vbe multiplier of 2.31 for VBH 1.78 V
+xr_vbh_foot vbh_shunt_base vee vee rppd w=0.5e-6 l=51.3e-6 b=0 ; 26.5k
+xc_vbh vbh vee cap_cmim w=12e-6 l=12e-6 ; 0.2 pF
+
+* bandgap for VGV and the VBP reference
+* The PTAT current is the Vbe difference between the reference (0.5 mA, Nx=1)
+* and a Nx=8 device at 10 uA, so VGV holds 0.84 V within 1% at every corner.
+xr_bandgap vcc bandgap vee rppd w=0.5e-6 l=28.92e-6 b=0 ; 15k
+xq_bandgap bandgap bandgap_base bandgap_emitter vee npn13G2 Nx=1 ; shunt, Vce 1.2 V
+xr_bandgap_emitter bandgap_emitter vee vee rppd w=1.0e-6 l=3.6e-6 b=0 ; 1k, lifts the base so the PTAT device stays out of saturation
+xr_bandgap_base bandgap bandgap_base vee rppd w=0.5e-6 l=71.74e-6 b=0 ; 37k, sets the PTAT share for a flat output
+xq_ptat bandgap_base ref_base ptat_emitter vee npn13G2 Nx=8 ; 400 times lower density than the reference
+xr_ptat ptat_emitter ref_emitter vee rppd w=0.5e-6 l=29.89e-6 b=0 ; 15.5k, 10 uA
+xr_vbp_ref_top bandgap vbp_ref vee rppd w=0.5e-6 l=16.08e-6 b=0 ; 8.4k, VBP reference at 1.05 V
+xr_vgv_top vbp_ref vgv vee rppd w=0.5e-6 l=19.38e-6 b=0 ; 10.1k
+xr_vgv_foot vgv vee vee rppd w=0.5e-6 l=77.96e-6 b=0 ; 40.2k, VGV 0.84 V
+xc_vgv vgv vee cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, holds VGV against the varactor gate feedthrough
+
+.ends snapquad_bias
