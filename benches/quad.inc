@@ -4,8 +4,8 @@
 * and the fast one high even at the ends of the range, so their loops rail.
 .param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.05)}
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
-* S = 1.2e-22 A2/Hz is the tank's thermal noise from the pnoise bench's .noise run at typical.
-.param noise_step=0.5p noise_sigma=11u
+* S = 5.1e-23 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
+.param noise_step=0.5p noise_sigma=7.1u
 
 * supply, 0.2 ohm source
 vsupply vsup 0 {vdd}
