@@ -39,7 +39,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: extractor-test signoff pending
+# extractor tests, then every configuration, then the open items, whatever failed
+test:
+	$(MAKE) extractor-test
+	status=0; $(MAKE) signoff || status=$$?; $(MAKE) pending; exit $$status
 
 layout drc lvs pex:
 	@echo "make $@: the drawn core is not built yet; it is listed in signoff/pending" >&2

@@ -40,6 +40,7 @@ ikick_qn b_qn 0 pwl(0 0 23p 0 24p 0.8m 25p 0)
 .control
 * measure carrier and amplitude from a kicked run
 tran 0.2p 1.5n 0 0.2p
+rusage time
 let tank = v(b_ip) - v(b_in)
 meas tran tank_first when tank=0 rise=80
 meas tran tank_last when tank=0 rise=100
@@ -50,6 +51,7 @@ print f0_hz amp_tank
 
 * noise current at the tank with the core running, at the carrier
 noise v(b_ip, b_in) itest lin 3 79G 81G
+rusage time
 setplot noise1
 let inoise_tank = inoise_spectrum[1] * inoise_spectrum[1]
 print inoise_tank
@@ -58,6 +60,7 @@ print inoise_tank
 alterparam en_level = 0
 reset
 ac lin 401 50G 110G
+rusage time
 let zmag = abs(v(b_ip) - v(b_in))
 let rp_tank = vecmax(zmag)
 let zslope = deriv(zmag)

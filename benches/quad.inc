@@ -2,7 +2,7 @@
 * VTUNE that brings the nominal circuit nearest 80 GHz at each corner, as the PLL would.
 * The corners differ in supply, so the supply picks the corner. The slow corner runs low
 * and the fast one high even at the ends of the range, so their loops rail.
-.param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.05)}
+.param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.1)}
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
 * S = 5.1e-23 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
 .param noise_step=0.5p noise_sigma=7.1u
@@ -45,6 +45,7 @@ inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 .control
 run
+rusage time
 .include benches/stress_vectors.inc
 write quad.raw v(vsup) i(vsupply) v(vcc) v(en) v(vbn) v(out_ip) v(out_qp) v(out_in) v(out_qn) v(out_hp) v(out_hn) v(b_ip) v(b_qp) v(b_in) v(b_qn) $stressvecs
 .endc

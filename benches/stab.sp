@@ -8,15 +8,14 @@ snapquad buffer stability
 vcc vcc 0 {vdd}
 vbe vbe 0 {vdd-0.35}
 vcas vcas 0 {vdd}
-vbh vbh 0 1.78
-* Hold VBH at 1.78 V and VCAS at VCC, which the 160 GHz stack needs at slow. With VBH at 1.4 V the
-* tail mirror is left 0.2 V and saturates.
+vbh vbh 0 {vdd-0.58}
 
-* mirror reference for VBN
+* mirror reference for VBN, with a beta helper
 iref vcc ref 0.5m
 xqref ref vbn refe 0 npn13G2 Nx=1
 xrref refe 0 0 rppd w=1e-6 l=2.062e-6 b=0
-ehelp vbn 0 ref 0 1
+xqhelp vcc ref vbn 0 npn13G2 Nx=2
+xrbleed vbn 0 0 rppd w=0.5e-6 l=27.56e-6 b=0
 
 * 80 GHz buffer, port 1 at the tank node, port 2 is the 50 ohm load
 vp1 tank 0 dc {vdd-0.27} ac 1 portnum 1 z0 50
@@ -33,6 +32,7 @@ xtr colp coln vcc hp hn 0 snapquad_xfmr
 
 .control
 sp dec 100 1e9 400e9
+rusage time
 
 * reduce the 80 GHz buffer
 let d = s_1_1*s_2_2 - s_1_2*s_2_1

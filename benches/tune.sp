@@ -42,6 +42,7 @@ foreach level 0.5 0.8 1.1 1.4 1.7
   alterparam vtune_set = $level
   reset
   run
+  rusage time
   .include benches/stress_vectors.inc
   write tune_{$level}.raw v(vtune) v(out_ip) v(out_qp) v(out_in) v(out_qn) $stressvecs
   destroy all

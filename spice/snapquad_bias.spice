@@ -37,9 +37,9 @@ xm_en_up en_bar en vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the run switc
 xm_en_down en_bar en vee vee sg13_hv_nmos w=2u l=0.45u ng=1
 
 * cascode gate divider
-xr_gate_top vcc cascode_gate vee rppd w=0.5e-6 l=4.59e-6 b=0 ; 2.5k, cascode gate at 0.95 VCC
-xr_gate_mid cascode_gate sense_gate vee rppd w=0.5e-6 l=14.32e-6 b=0 ; 7.5k, sense cascode gate at 0.8 VCC
-xr_gate_foot sense_gate vee vee rppd w=0.5e-6 l=77.57e-6 b=0 ; 40k
+xr_gate_top vcc cascode_gate vee rppd w=0.5e-6 l=4.59e-6 b=0 ; 2.5k, cascode gate at 0.975 VCC
+xr_gate_mid cascode_gate sense_gate vee rppd w=0.5e-6 l=14.32e-6 b=0 ; 7.5k, sense cascode gate at 0.9 VCC, so the sense junction stays under 0.4 V forward at slow
+xr_gate_foot sense_gate vee vee rppd w=0.5e-6 l=172.8e-6 b=0 ; 90k
 
 * park node
 * The park level follows a replica of the tail current, so VBP and VBE move
@@ -72,18 +72,20 @@ xc_vbe vbe vee cap_cmim w=8e-6 l=8e-6 ; 0.1 pF
 * The 160 GHz buffer's stack fits at slow only with its cascode bases on VCC.
 xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds 40 uA of base current
 
-* VBH shunt regulator
-xr_vbh vcc vbh vee rppd w=0.5e-6 l=8.95e-6 b=0 ; 4.7k, 125 uA at slow covers the 50 uA load
-xq_vbh_cascode vbh vbh_cascode_base vbh_mid vee npn13G2 Nx=1 ; splits 1.78 V so neither device sees more than 0.95 V
-xq_vbh_shunt vbh_mid vbh_shunt_base vee vee npn13G2 Nx=1
-xr_vbh_top vbh vbh_cascode_base vee rppd w=0.5e-6 l=3.04e-6 b=0 ; 1.7k
-xr_vbh_mid vbh_cascode_base vbh_shunt_base vee rppd w=0.5e-6 l=67.0e-6 b=0 ; 34.7k, with the foot a Vbe multiplier of 2.31 for VBH 1.78 V
-xr_vbh_foot vbh_shunt_base vee vee rppd w=0.5e-6 l=51.3e-6 b=0 ; 26.5k
+* VBH, VCC - 0.58 V
+* VBH tracks VCC so that the 160 GHz pair keeps its base-collector junction reverse
+* biased under its VCC-fed cascode at slow and its tail out of saturation at fast.
+xr_vbh vcc vbh vee rppd w=0.5e-6 l=3.02e-6 b=0 ; 1.7k, 0.3 mA plus the pair's base current gives 0.58 V.
+* At slow the hbuf tail's base-collector junction reaches 0.4 V forward below about
+* VCC - 0.6 V, and the pair's about 80 mV above that, so VBH sits in that window.
+xr_vbh_collector vbh vbh_collector vee rppd w=0.5e-6 l=3.01e-6 b=0 ; 1.7k, brings the sink to Vce 1.0 V
+xq_vbh vbh_collector ref_base vbh_emitter vee npn13G2 Nx=1 ; mirror copy of IREF
+xr_vbh_emitter vbh_emitter vee vee rppd w=1.0e-6 l=3.75e-6 b=0 ; 1.04k, 0.3 mA
 xc_vbh vbh vee cap_cmim w=12e-6 l=12e-6 ; 0.2 pF
 
 * bandgap for VGV and the VBP reference
 * The PTAT current is the Vbe difference between the reference (0.5 mA, Nx=1)
-* and a Nx=8 device at 10 uA, so VGV holds 0.84 V within 1% at every corner.
+* and a Nx=8 device at 10 uA, so VGV holds within 1% at every corner.
 xr_bandgap vcc bandgap vee rppd w=0.5e-6 l=28.92e-6 b=0 ; 15k
 xq_bandgap bandgap bandgap_base bandgap_emitter vee npn13G2 Nx=1 ; shunt, Vce 1.2 V
 xr_bandgap_emitter bandgap_emitter vee vee rppd w=1.0e-6 l=3.6e-6 b=0 ; 1k, lifts the base so the PTAT device stays out of saturation
@@ -91,8 +93,8 @@ xr_bandgap_base bandgap bandgap_base vee rppd w=0.5e-6 l=71.74e-6 b=0 ; 37k, set
 xq_ptat bandgap_base ref_base ptat_emitter vee npn13G2 Nx=8 ; 400 times lower density than the reference
 xr_ptat ptat_emitter ref_emitter vee rppd w=0.5e-6 l=29.89e-6 b=0 ; 15.5k, 10 uA
 xr_vbp_ref_top bandgap vbp_ref vee rppd w=0.5e-6 l=16.08e-6 b=0 ; 8.4k, VBP reference at 1.05 V
-xr_vgv_top vbp_ref vgv vee rppd w=0.5e-6 l=19.38e-6 b=0 ; 10.1k
-xr_vgv_foot vgv vee vee rppd w=0.5e-6 l=77.96e-6 b=0 ; 40.2k, VGV 0.84 V
+xr_vgv_top vbp_ref vgv vee rppd w=0.5e-6 l=13.65e-6 b=0 ; 7.2k
+xr_vgv_foot vgv vee vee rppd w=0.5e-6 l=77.96e-6 b=0 ; 40.2k, VGV 0.89 V, centred between flat band at VTUNE 0.5 V and the oxide limit at 1.7 V
 xc_vgv vgv vee cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, holds VGV against the varactor gate feedthrough
 
 .ends snapquad_bias

@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each entry is a design failure met while building snapquad, with its cause and its fix.
+Runs named ``signoff sim ... --out build/w_*`` were made with the configuration in ``signoff/``.
+Scratch runs used the same kit models and the block netlists of that moment, with ideal bias
+sources standing in for the bias block.
+
+Sense ring too weak for the lock-stiffness budget
+-------------------------------------------------
+
+With the planned 5 fF sense ring, 2 fF of extra capacitance on the I pair moved the I/Q
+phase by 32 degrees (scratch run, ideal bias, 40 fF emitter capacitors). The locking
+stiffness grows with the ring's share of the tank capacitance, so 10 fF gave 9.3 degrees and
+20 fF gave 3.5 degrees. The ring is now 25 fF with 20 fF emitter capacitors, and the skew
+bench reads 2.41 degrees against its 2.8 degree budget (``signoff sim signoff/snapquad.toml
+skew --corner tt``, six varactor cells).
+
+Emitter capacitors cost swing and tank capacitance
+--------------------------------------------------
+
+With 40 fF emitter capacitors the tank swing was 0.27 V peak at 6 mA a side. The series
+combination of the HBT's input capacitance and the emitter capacitor is part of the tank,
+so 20 fF raised both the swing and the frequency. The tails were raised from 6 to 8 mA at the
+same time to feed the 160 GHz buffer a larger second harmonic.
+
+Tuning range short of the plan
+------------------------------
+
+The fixed tank capacitance is about 62 fF of the 79 fF that 50 pH needs at 80 GHz: the
+sense ring alone is 25 fF, the efbuf tap 7.8 fF and the Colpitts series path about 16 fF.
+The sg13_lv pmos varactor in the kit's RF mode has a capacitance ratio of only 1.7 and a Q
+near 9, so a varactor that tunes 20 fF leaves no room for the rest of the tank. Three
+attempts were recorded with the tune bench at typical:
+
+#. Six varactor cells, 25 fF ring: 75.9 to 79.3 GHz at 0 C and 74.7 to 77.9 GHz at 85 C
+   (``signoff sim signoff/snapquad.toml tune --corner tt``). The band does not reach 80 GHz
+   at 27 C.
+#. Four cells, 25 fF ring: 78.1 to 80.8 GHz at 27 C (``--at temp=27``).
+#. Six cells, 20 fF ring: 78.6 to 82.4 GHz at 27 C, but the skew bench then reads
+   3.58 degrees against 2.8.
+
+The design keeps four cells and the 25 fF ring, which reaches 80 GHz at typical and holds
+the lock-stiffness budget. The locked tuning rows stay open in ``signoff/pending``.
+
+160 GHz output below the floor
+------------------------------
+
+The quad bench reads -19.9 dBm into 100 ohm at typical against -14 dBm. The second harmonic
+at CM_I and CM_Q is about 40 mV peak, where the 160 GHz buffer needs about 100 mV. Raising
+the pair resistors from 100 to 240 ohm added only 0.4 dB, because the buffer's 8 fF input
+and the emitter capacitors set the node's impedance at 160 GHz. The row stays open.
+
+160 GHz buffer stack did not fit at slow
+----------------------------------------
+
+With VBH at 1.4 V the hbuf tail sat at a collector-emitter voltage near 0.2 V and its
+base-collector junction was 0.64 to 0.75 V forward. With its cascode bases at VCC - 0.35 V
+the stack could not fit at slow for any VBH. The bias block now gives VBH = 1.78 V from a
+Vbe multiplier of 2.31 and ties VCAS to VCC through 100 ohm.
+
+Core collector-emitter voltage at the limit
+-------------------------------------------
+
+The first whole-circuit run read a peak collector-emitter voltage of 1.525 V at typical,
+during start-up, and 1.41 V in steady oscillation. The core emitters sat at VCC - 1.15 V
+while the larger 8 mA tails had raised the swing. The VBP load resistor was cut from 500 to
+383 ohm, which lifts the emitters to about VCC - 1.08 V. The next run read 1.387 V, with the
+base-collector peak at 0.325 V.
+
+Off power read during the turn-off
+----------------------------------
+
+The first extractor took the off power from the last 0.2 ns of the run and read 137 mW. VBN
+falls slowly after EN because the beta helper cannot sink, so the tails were still on. The off
+power is now taken from the EN-low stretch at the start of the run, which begins at the
+EN-low operating point, and reads 10.7 mW at typical.
+
+Bias settling slower in the whole circuit
+-----------------------------------------
+
+The bias block settled VBN in 0.16 ns with its stand-in load, but 0.53 ns in the whole
+circuit, where about 140 tail units hang on VBN and VBN overshoots by 3% before it settles.
+Start-up still settles in 0.46 ns at typical. The t_bias row stays open.
+
+Varactor Q in the kit's quasi-static mode
+-----------------------------------------
+
+The sg13_lv pmos in its default mode reports a Q near 300 at 80 GHz, which its channel cannot
+deliver. The varactor cells run with ``rfmode=1``, which adds the non-quasi-static channel
+and the gate and well resistances, and read a Q near 9.

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later by a second reading of the
+plan and the specification. Each finding is a failing case worked through the plan, with the
+fix taken and the test or run that covers it. The status column gives the state of the
+design at the signoff run named in the README's results table (``signoff run
+signoff/snapquad.toml``, schematic).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-1
+     - A varactor biased near 1.15 V crosses flat band at one end of VTUNE and inverts at
+       the other, so KVCO changes sign and the oxide sees up to 1.44 V.
+     - blocker
+     - pmos in its own well on VTUNE, VGV fixed at 0.84 V and never switched, VTUNE 0.5 to
+       1.7 V.
+     - tune at five VTUNE points at 0 and 85 C: tune_kvco (no sign change) and
+       tune_vox_peak, both met at typical.
+   * - DR-2
+     - With EN low the tails carry only leakage and the middle nodes of the stacks float, so
+       a follower or tail holds up to 2.6 V at fast.
+     - blocker
+     - 1% trickle in every tail, VBP and VBE parked by a tail replica, quad includes a
+       falling EN edge.
+     - vce_peak (locked, fast) and vce_peak_corners over ten seeds. Open: fast reads 1.61 V.
+   * - DR-3
+     - The quad run starts every HBT at zero current, where the kit's self-heating model
+       stalls, worst at slow and 0 C.
+     - blocker
+     - The EN-low trickle keeps every HBT conducting; ``selft`` is never set to 0.
+     - Every slow quad run gives its figures.
+   * - DR-4
+     - A 10% area draw per HBT instance gives about 1 fF of I/Q imbalance, which a 5 fF
+       sense ring turns into about 7.7 degrees.
+     - blocker
+     - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
+       transistor; the sense ring was raised to 25 fF.
+     - skew (met, 2.41 degrees) and phase_error over ten seeds at every corner.
+   * - DR-5
+     - Outputs at the collectors carry a strong second harmonic, which biases the
+       zero-crossing phase and can add crossings.
+     - major
+     - efbuf taps the tank through a cap_cmim divider; the extractor prints the DFT phase
+       error beside the zero-crossing one.
+     - h2_outputs (met, -25.7 dBc at typical) and the extractor test with a -20 dBc second
+       harmonic of known phase.
+   * - DR-6
+     - A plain emitter follower has mu below 1 from 6.5 to 350 GHz, and its stabilising
+       network loads the tank more than the coil does.
+     - major
+     - The stabilising network sits behind the tap divider; the tap adds at most 8 fF and
+       0.83 mS.
+     - stab, mu_min 1.038 at every corner of the stab bench.
+   * - DR-7
+     - A 10% area draw moves a follower's gain by 0.155 dB, so four buffers alone use the
+       0.6 dB amplitude budget.
+     - major
+     - Four separate follower instances; a gain sigma of 0.055 dB at most.
+     - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
+       beside it.
+   * - DR-8
+     - The band moves by up to 3.6 GHz over the corners and temperature, more than the
+       2.5 GHz the plan allowed.
+     - major
+     - Allow 4 GHz (and 5 GHz, see the second review).
+     - tune_low and tune_high at every corner, 0 and 85 C. Open: the varactor reaches a
+       2.7 GHz range at typical.
+   * - DR-9
+     - A tune run from a large initial condition can show a frequency at a dead tuning end.
+     - major
+     - tune starts from a 10 mV quadrature kick; a frequency counts only when the envelope
+       holds.
+     - The tune bench, and the extractor test with a decaying sinusoid, which must fail.
+   * - DR-10
+     - With VBP tracking VCC the collector-emitter voltage rises with Vbe, so a design set at
+       fast exceeds BVCEO at slow.
+     - major
+     - VBP from a Vbe replica, so the core emitters track VCC; vce_peak at every corner.
+     - vce_peak_corners over ten seeds at every corner.
+   * - DR-11
+     - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
+     - major
+     - Beta helper on VBN, no capacitor on VBN.
+     - t_bias at slow over ten seeds. Open: the whole circuit settles VBN in 0.52 ns at
+       typical.
+   * - DR-12
+     - The serial run time of the benches exceeds the CI budget.
+     - major
+     - Small kicks for tune, 0.2 ps steps, one thread a run, eight runs at once.
+     - The CI log prints each bench's CPU time.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The quad bench holds VTUNE at 1.1 V, so at slow and fast it judges the circuit
+       several GHz away from 80 GHz.
+     - major
+     - The quad bench sets VTUNE for each corner to bring the nominal circuit nearest
+       80 GHz (1.05 V at typical, the range's ends at slow and fast).
+     - quad_band, 79 to 81 GHz at every corner. Open at slow and fast, where the tuning
+       range does not reach 80 GHz.
+   * - 2
+     - The oxide stress is read only at VTUNE 1.1 V, where it is lowest.
+     - major
+     - The tune bench prints the device-voltage peaks over all five VTUNE points.
+     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C.
+   * - 3
+     - A 4 GHz band shift needs 75.0 to 85.0 GHz at typical, not 75.5 to 84.5 GHz.
+     - major
+     - Target 75.0 and 85.0 GHz at typical (a 20 fF varactor swing).
+     - tune_low and tune_high at every corner. Open, as DR-8.
