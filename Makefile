@@ -53,7 +53,8 @@ model:
 	@exit 1
 
 datasheet:
-	$(PYTHON) doc/plots.py
+	@echo "make datasheet: the datasheet is not built yet; it is listed in signoff/pending" >&2
+	@exit 1
 
 clean:
 	rm -rf build/sim build/signoff

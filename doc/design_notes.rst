@@ -89,3 +89,37 @@ Varactor Q in the kit's quasi-static mode
 The sg13_lv pmos in its default mode reports a Q near 300 at 80 GHz, which its channel cannot
 deliver. The varactor cells run with ``rfmode=1``, which adds the non-quasi-static channel
 and the gate and well resistances, and read a Q near 9.
+
+Phase error under mismatch
+--------------------------
+
+Over ten seeds the phase error reads 1.1 to 6.6 degrees at typical and up to 7.05 degrees at
+slow (``signoff run signoff/snapquad.toml``), against 3 degrees. The error is mostly inside a
+pair (Q- 7 degrees off Q+ at slow, sample 10), not between I and Q. One fF added to B_QN alone
+moves Q- by 1.6 degrees, and neither the pair resistors (240 ohm to 4 kohm) nor the star-node
+resistor (200 ohm to 5 kohm) changed that by more than 0.1 degree, because the 160 GHz
+buffer's input capacitance sets the impedance of CM_I and CM_Q at 80 GHz. Turning the
+mismatch on one block at a time in the worst typical seed (scratch runs of the signoff deck
+with ``mm_ok=0`` on the other devices) gave 3.4 degrees from the core alone, of which 1.9
+came from its HBTs, 0.5 from its tails and 0.3 from its resistors, 0.9 degrees from the four
+output buffers, and nothing measurable from the bias, the varactors or the 160 GHz buffer.
+Eight instances of Nx=1 a side in place of four made it worse, 2.4 to 8.6 degrees at typical
+(``signoff sim ... quad --corner tt --samples 10``), and moved the band down to 75.8 GHz, so
+the core keeps four. The row stays open.
+
+Base-collector voltage at slow
+------------------------------
+
+At slow the 160 GHz buffer's tail and the bias block's sense transistor sat at 0.47 to 0.48 V
+of base-collector forward voltage. The sense cascode's gate was raised from 0.8 to 0.9 VCC,
+and VBH was moved from a fixed 1.78 V to VCC - 0.58 V, so that the 160 GHz pair and its tail
+share the small window that the slow corner leaves. The nominal slow run now reads 0.397 V,
+but mismatch samples reach 0.439 V, and so does the cold fast corner of the tune bench. The
+rows stay open.
+
+Core tails over 1.5 V at fast
+-----------------------------
+
+With the tails on the emitters, the core tails read 1.61 V peak at fast, since the emitters
+follow VCC by design. A 30 ohm rppd between each emitter and its tail drops 0.24 V and hides
+the tail's collector capacitance from the tank. The locked row now reads 1.48 V at fast.
