@@ -26,14 +26,15 @@ Findings of the first review
      - pmos in its own well on VTUNE, VGV fixed at 0.84 V and never switched, VTUNE 0.5 to
        1.7 V.
      - tune at five VTUNE points at 0 and 85 C: tune_kvco (no sign change) and
-       tune_vox_peak, both met at typical.
+       tune_vox_peak (1.303 V at worst), both met at every corner.
    * - DR-2
      - With EN low the tails carry only leakage and the middle nodes of the stacks float, so
        a follower or tail holds up to 2.6 V at fast.
      - blocker
      - 1% trickle in every tail, VBP and VBE parked by a tail replica, quad includes a
        falling EN edge.
-     - vce_peak (locked, fast) and vce_peak_corners over ten seeds. Open: fast reads 1.61 V.
+     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.48 V at
+       fast).
    * - DR-3
      - The quad run starts every HBT at zero current, where the kit's self-heating model
        stalls, worst at slow and 0 C.
@@ -46,14 +47,15 @@ Findings of the first review
      - blocker
      - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
        transistor; the sense ring was raised to 25 fF.
-     - skew (met, 2.41 degrees) and phase_error over ten seeds at every corner.
+     - skew (met, 2.67 degrees) and phase_error over ten seeds at every corner. Open:
+       phase_error reads up to 7.05 degrees, mostly inside a pair.
    * - DR-5
      - Outputs at the collectors carry a strong second harmonic, which biases the
        zero-crossing phase and can add crossings.
      - major
      - efbuf taps the tank through a cap_cmim divider; the extractor prints the DFT phase
        error beside the zero-crossing one.
-     - h2_outputs (met, -25.7 dBc at typical) and the extractor test with a -20 dBc second
+     - h2_outputs (met, -26.3 dBc at worst) and the extractor test with a -20 dBc second
        harmonic of known phase.
    * - DR-6
      - A plain emitter follower has mu below 1 from 6.5 to 350 GHz, and its stabilising
@@ -61,21 +63,21 @@ Findings of the first review
      - major
      - The stabilising network sits behind the tap divider; the tap adds at most 8 fF and
        0.83 mS.
-     - stab, mu_min 1.038 at every corner of the stab bench.
+     - stab, mu_min 1.037 at worst.
    * - DR-7
      - A 10% area draw moves a follower's gain by 0.155 dB, so four buffers alone use the
        0.6 dB amplitude budget.
      - major
      - Four separate follower instances; a gain sigma of 0.055 dB at most.
      - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
-       beside it.
+       beside it. Open: 0.67 dB at worst, from the core.
    * - DR-8
      - The band moves by up to 3.6 GHz over the corners and temperature, more than the
        2.5 GHz the plan allowed.
      - major
      - Allow 4 GHz (and 5 GHz, see the second review).
      - tune_low and tune_high at every corner, 0 and 85 C. Open: the varactor reaches a
-       2.7 GHz range at typical.
+       3.1 GHz range at typical.
    * - DR-9
      - A tune run from a large initial condition can show a frequency at a dead tuning end.
      - major
@@ -92,8 +94,7 @@ Findings of the first review
      - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
      - major
      - Beta helper on VBN, no capacitor on VBN.
-     - t_bias at slow over ten seeds. Open: the whole circuit settles VBN in 0.52 ns at
-       typical.
+     - t_bias at slow over ten seeds, met (0.244 ns).
    * - DR-12
      - The serial run time of the benches exceeds the CI budget.
      - major
@@ -117,14 +118,15 @@ Findings of the second review
        several GHz away from 80 GHz.
      - major
      - The quad bench sets VTUNE for each corner to bring the nominal circuit nearest
-       80 GHz (1.05 V at typical, the range's ends at slow and fast).
+       80 GHz (1.1 V at typical, the range's ends at slow and fast).
      - quad_band, 79 to 81 GHz at every corner. Open at slow and fast, where the tuning
        range does not reach 80 GHz.
    * - 2
      - The oxide stress is read only at VTUNE 1.1 V, where it is lowest.
      - major
      - The tune bench prints the device-voltage peaks over all five VTUNE points.
-     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C.
+     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C. The oxide row is met;
+       the base-collector row reads 0.439 V at fast and 0 C and is open.
    * - 3
      - A 4 GHz band shift needs 75.0 to 85.0 GHz at typical, not 75.5 to 84.5 GHz.
      - major
