@@ -79,9 +79,10 @@ EN-low operating point, and reads 10.7 mW at typical.
 Bias settling slower in the whole circuit
 -----------------------------------------
 
-The bias block settled VBN in 0.16 ns with its stand-in load, but 0.53 ns in the whole
-circuit, where about 140 tail units hang on VBN and VBN overshoots by 3% before it settles.
-Start-up still settles in 0.46 ns at typical. The t_bias row stays open.
+The bias block settled VBN in 0.16 ns with its stand-in load, but 0.53 ns in the first
+whole-circuit run at typical, where about 140 tail units hang on VBN and VBN overshoots by
+3% before it settles. At slow, where the t_bias row is set, the signoff run reads 0.244 ns,
+within the 0.3 ns budget. Typical and fast still take 0.5 to 0.6 ns, which start-up absorbs.
 
 Varactor Q in the kit's quasi-static mode
 -----------------------------------------
