@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""Leeson estimate of snapquad's phase noise from the tank's noise current.
-
-    leeson.py --f0 HZ --q Q --rp OHM (--power W | --amp V) --inoise A2/HZ [--offset HZ]
-    leeson.py --from-log LOG [--offset HZ]
-
-Single-sideband phase noise at offset df from the carrier f0, for a tank of
-parallel resistance R_p, loaded quality factor Q and carrier amplitude A,
-driven by a total noise current density S_i (A^2/Hz) at the tank:
-
-    L(df) = 10 log10( (S_i R_p^2 / A^2) * (f0 / (2 Q df))^2 )   dBc/Hz
-
-S_i R_p^2 is the noise voltage density on the tank; half of it is phase
-noise, and relative to the carrier's A^2 / 2 that gives S_i R_p^2 / A^2.
-With thermal noise alone (S_i = 4 k T F / R_p) this is Leeson's 2 F k T / P. The tank's
-response gives the (f0 / (2 Q df))^2 rise inside its half bandwidth
-f0 / (2 Q), so the formula holds only for df below that; offsets at or above
-it are refused. No flicker corner and no noise floor: this is an estimate,
-and it is printed as one. With --power P (W, in the tank) the amplitude is
-A = sqrt(2 P R_p).
-
-S_i comes from ngspice `.noise` at the tank. --from-log reads the lines
-f0_hz, q_tank, rp_tank, amp_tank and inoise_tank that the pnoise deck
-prints, for whatever the options leave out.
-
-Output: one line `pn_<offset>_dbc = value`, e.g. pn_10m_dbc for 10 MHz (m is
-MHz here, as in the specification's figure names). Errors go to stderr with
-exit status 1; usage errors exit 2.
-"""
+"""Leeson phase-noise estimate."""
 
 import argparse
 import math
@@ -34,6 +7,12 @@ import re
 import sys
 
 
+# L(df) = 10 log10( (S_i R_p^2 / A^2) * (f0 / (2 Q df))^2 )  dBc/Hz
+# S_i R_p^2 is the noise voltage density on a tank of parallel resistance R_p. Half of it is
+# phase noise, and against the carrier's A^2 / 2 that gives S_i R_p^2 / A^2, which is Leeson's
+# 2 F k T / P for thermal noise alone. The tank's (f0 / (2 Q df))^2 holds only inside its half
+# bandwidth, so larger offsets are refused. There is no flicker corner and no floor, so the
+# figure is an estimate and is reported as one.
 def leeson_dbc(f0, q, rp, amp, s_i, df):
     """L(df) in dBc/Hz from the formula in the module's docstring."""
     return 10.0 * math.log10((s_i * rp ** 2 / amp ** 2) * (f0 / (2.0 * q * df)) ** 2)

@@ -1,53 +1,5 @@
 #!/usr/bin/env python3
-"""Measure snapquad's quadrature outputs from ngspice transient raw files.
-
-    phases.py quad RAW              whole-circuit run with EN pulse
-    phases.py tune RAW [RAW ...]    one run per VTUNE point
-
-Figures go to stdout as `name = value` lines, all of them or none: any input
-that cannot be measured (missing or truncated file, garbled header or value,
-missing vector, NaN, too few periods, no zero crossings) gives a message on
-stderr and exit status 1. Notes go to stderr. Exit status 2 is a usage error.
-
-quad. EN edges are where v(en) crosses v(vcc)/2: the first rising one and
-the first falling one after it. The window is the last 24 periods of OUT_IP
-(rising zero crossing to rising zero crossing) before EN falls; every output
-must cross zero once each way per period there. Figures over the window:
-f_ghz; phase_err_deg (largest |lag - 90| over the pairs I+ to Q+, Q+ to I-,
-I- to Q-, Q- to I+, from zero crossings, rising and falling edges each
-averaged, then the two averaged) and phase_err_dft_deg (the same from DFT
-phasors); iq_err_deg (OUT_QP - OUT_QN behind OUT_IP - OUT_IN, from zero
-crossings); amp_spread_db and amp_spread_tank_db; h2_dbc; mode_purity_db;
-p160_dbm (2f of OUT_HP - OUT_HN into 100 ohm); power_mw (v(vsup), else
-v(vcc), times -i(vsupply)). t_bias_ns runs from the EN edge until v(vbn)
-enters, and stays in until the window's end, the 5 % band around its window
-mean. t_settle_ns runs from the EN edge to the end of the last unsettled
-OUT_IP period before EN falls (the first period's start if none is). A run
-still unsettled at its end (the last period, or v(vbn) at the window's end)
-gives the run's length from the EN edge for that figure. off_power_mw is
-over the EN-low stretch from the run's start to just before EN rises.
-
-tune. Per file: f from the last 12 periods of OUT_IP, whose amplitude must
-be at least 0.99 of that of the 12 periods before; phase error over the
-last 12; VTUNE as the mean of v(vtune) over the last 24. Points are sorted
-by VTUNE (two at one VTUNE are an error); kvco_sign_changes counts sign
-changes of successive frequency steps, steps of exactly zero skipped.
-
-Device peaks: vce_ must be present (in every file); another family missing
-from any file is not reported, with a note. Let vectors match by name with
-or without ngspice's v(...) wrapper.
-
-Method. Zero crossings are found on the simulator's own (non-uniform) time
-points and placed by a quintic through the six nearest points. Fundamental
-and harmonic phasors come from a DFT over a whole number of OUT_IP periods,
-after quintic interpolation onto a uniform grid of SAMPLES_PER_PERIOD points
-a period; at 12 simulator points a period this reads a fundamental's
-amplitude within 1e-4 and its second harmonic's within 0.5 %. Phasors follow
-x(t) = Re{X exp(j w t)}, so a lag of B behind A is arg(X_A / X_B). Means of
-power and bias are integrals of the piecewise-linear waveform over the
-interval. Time points closer than 1e-4 of the median step to the one after
-are dropped (ngspice's breakpoint steps), keeping the later one.
-"""
+"""Quadrature figures from snapquad's ngspice runs."""
 
 import os
 import sys
@@ -56,6 +8,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rawfile  # noqa: E402
+
+# Zero crossings are placed by a quintic through the six nearest simulator points, and DFTs
+# run over whole periods of OUT_IP on a uniform grid, so the non-uniform time step needs no
+# resampling by the simulator. Phasors follow x(t) = Re{X exp(j w t)}, so a lag of B behind A
+# is arg(X_A / X_B).
 
 # I+, Q+, I-, Q-: each lags the one before by 90 degrees in the wanted sense.
 OUTPUTS = ("v(out_ip)", "v(out_qp)", "v(out_in)", "v(out_qn)")

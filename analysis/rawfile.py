@@ -1,30 +1,4 @@
-"""Reader for ngspice raw files with real data, in binary or ASCII form.
-
-ngspice's `write` produces a text header followed by the data:
-
-    Title: ...
-    Date: ...
-    Command: ...            (ngspice 30 and later; optional here)
-    Plotname: Transient Analysis
-    Flags: real
-    No. Variables: 3
-    No. Points: 1200
-    Variables:
-    	0	time	time
-    	1	v(out_ip)	voltage
-    	2	vce_q1	notype
-    Binary:                 (or Values:)
-
-Binary data are little-endian IEEE doubles, point by point (every variable of
-point 0, then of point 1, ...). ASCII data give, for each point, its index
-and the first value on one line and each further value on a line of its own.
-A file may hold several plots one after the other; each is returned.
-
-Complex data are refused. A file that ends before the number of points its
-header announces, a header line that is not one of ngspice's, or a value that
-does not parse raises RawError. Values are not checked for NaN here: callers
-check the vectors they use.
-"""
+"""ngspice raw file reader."""
 
 import re
 

@@ -15,7 +15,7 @@ def cards(path):
     text = path.read_text()
     text = re.sub(r"\n\+", " ", text)
     for line in text.split("\n"):
-        line = line.split(";")[0].strip()
+        line = re.sub(r"\s+(\$\s|;).*", "", line).strip()
         if line and not line.startswith("*"):
             yield line
 

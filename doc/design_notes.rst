@@ -124,3 +124,12 @@ Core tails over 1.5 V at fast
 With the tails on the emitters, the core tails read 1.61 V peak at fast, since the emitters
 follow VCC by design. A 30 ohm rppd between each emitter and its tail drops 0.24 V and hides
 the tail's collector capacitance from the tank. The locked row now reads 1.48 V at fast.
+
+Device-voltage vectors missed commented devices
+-----------------------------------------------
+
+``benches/stress.py`` dropped every device line whose comment followed a ``$``, because it
+cut only ``;`` comments and read the comment's last word as the model. The efbuf and hbuf
+transistors were therefore missing from the device-voltage rows of the first runs. The
+generator now cuts both comment forms, as ngspice and signoff do, and
+``tests/test_stress.py`` checks that every HBT and MOS line of every leaf gives a device.

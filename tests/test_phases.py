@@ -1,14 +1,4 @@
-"""Tests of analysis/phases.py, analysis/rawfile.py and analysis/leeson.py.
-
-The quad and tune cases are synthetic ngspice raw files in tests/cases/,
-written by tests/make_cases.py; the expected figures below follow from that
-script's parameters by hand-checkable formulas, not from the extractor.
-phases.py runs as a subprocess wherever its exit status matters. Where
-ngspice is on PATH, two more tests read ngspice's own output.
-
-Run from the repository root:
-    PYTHONPATH=build/pydeps python3 -m pytest -v tests
-"""
+"""Extractor tests."""
 
 import os
 import re
