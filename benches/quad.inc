@@ -4,8 +4,8 @@
 * and the fast one high even at the ends of the range, so their loops rail.
 .param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.1)}
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
-* S = 5.1e-23 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
-.param noise_step=0.5p noise_sigma=7.1u
+* S = 4.4e-22 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
+.param noise_step=0.5p noise_sigma=21u
 
 * supply, 0.2 ohm source
 vsupply vsup 0 {vdd}
