@@ -48,7 +48,7 @@ Findings of the first review
      - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
        transistor; the sense ring was raised to 25 fF.
      - skew (met, 2.67 degrees) and phase_error over ten seeds at every corner. Open:
-       phase_error reads up to 7.05 degrees, mostly inside a pair.
+       phase_error reads up to 7.06 degrees, mostly inside a pair.
    * - DR-5
      - Outputs at the collectors carry a strong second harmonic, which biases the
        zero-crossing phase and can add crossings.
@@ -70,7 +70,7 @@ Findings of the first review
      - major
      - Four separate follower instances; a gain sigma of 0.055 dB at most.
      - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
-       beside it. Open: 0.67 dB at worst, from the core.
+       beside it. Open: 0.675 dB at worst, from the core.
    * - DR-8
      - The band moves by up to 3.6 GHz over the corners and temperature, more than the
        2.5 GHz the plan allowed.
@@ -94,7 +94,7 @@ Findings of the first review
      - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
      - major
      - Beta helper on VBN, no capacitor on VBN.
-     - t_bias at slow over ten seeds, met (0.244 ns).
+     - t_bias at slow over ten seeds, met (0.246 ns).
    * - DR-12
      - The serial run time of the benches exceeds the CI budget.
      - major

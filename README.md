@@ -30,36 +30,36 @@ tuning.
 ## Results
 
 The table is signoff's `spec/table.md`, copied from the run of `signoff run signoff/snapquad.toml`
-(schematic netlists, the three corners, ten fixed mismatch seeds where a row asks for them) made on
-2026-12-19 with the netlists of this commit. Every figure is from the schematic; none is from an
+(schematic netlists, the three corners, ten fixed mismatch seeds where a row asks for them) made by
+`.ci/run` in a clean clone of commit 9643530, whose netlists and benches this commit keeps. Every figure is from the schematic; none is from an
 extracted layout or the model yet. Rows that are missed stand in `signoff/pending`, with which
 `signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`. The phase-noise row is a
 Leeson estimate from `.noise` and the tank's Q, not a periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit in quadrature at typical, nominal devices | at most 3 | 0.006842 | deg | tt | 0.006842 | 0.006842 | met on the schematic |
-| Whole circuit in quadrature at every corner, nominal devices | at most 3 | 0.006842 | deg | tt | 0.005189 | 0.006842 | met on the schematic |
+| Whole circuit in quadrature at typical, nominal devices | at most 3 | 0.007103 | deg | tt | 0.007103 | 0.007103 | met on the schematic |
+| Whole circuit in quadrature at every corner, nominal devices | at most 3 | 0.010422 | deg | fast | 0.004299 | 0.010422 | met on the schematic |
 | Least Edwards-Sinsky stability factor of the 80 GHz and 160 GHz buffers, 1 to 400 GHz | at least 1 | 1.0373 |  | fast | 1.0373 | 1.0379 | met on the schematic |
 | Tuning range, low end (VTUNE over its range) | at most 79 | 81.862 | GHz | fast temp=0 | 73.437 | 81.862 | missed on the schematic |
 | Tuning range, high end (VTUNE over its range) | at least 81 | 75.749 | GHz | slow temp=85 | 75.749 | 85.66 | missed on the schematic |
-| Quadrature phase error at the four outputs, untrimmed, worst over mismatch seeds | at most 3 | 7.0501 | deg | slow sample 10 | 1.0302 | 7.0501 | missed on the schematic |
-| Amplitude spread among the four outputs, worst over mismatch seeds | at most 0.6 | 0.67441 | dB | tt sample 10 | 0.12369 | 0.67441 | missed on the schematic |
-| Differential 160 GHz output power into 100 ohm, worst over mismatch seeds | at least -14 | -25.803 | dBm | slow sample 10 | -25.803 | -17.542 | missed on the schematic |
-| From the enable edge until the phase error stays within 5 deg; every seed in quadrature | at most 2 | 3.2807 | ns | slow sample 7 | 0.66441 | 3.2807 | missed on the schematic |
-| Peak collector-emitter voltage of any HBT | at most 1.5 | 1.4821 | V | fast sample 2 | 1.4448 | 1.4821 | met on the schematic |
-| Supply power | at most 220 | 180.93 | mW | tt sample 8 | 172.34 | 180.93 | met on the schematic |
+| Quadrature phase error at the four outputs, untrimmed, worst over mismatch seeds | at most 3 | 7.0644 | deg | slow sample 10 | 1.0386 | 7.0644 | missed on the schematic |
+| Amplitude spread among the four outputs, worst over mismatch seeds | at most 0.6 | 0.67529 | dB | tt sample 10 | 0.12276 | 0.67529 | missed on the schematic |
+| Differential 160 GHz output power into 100 ohm, worst over mismatch seeds | at least -14 | -25.81 | dBm | slow sample 7 | -25.81 | -17.551 | missed on the schematic |
+| From the enable edge until the phase error stays within 5 deg; every seed in quadrature | at most 2 | 3.2807 | ns | slow sample 7 | 0.62506 | 3.2807 | missed on the schematic |
+| Peak collector-emitter voltage of any HBT | at most 1.5 | 1.4821 | V | fast sample 2 | 1.446 | 1.4821 | met on the schematic |
+| Supply power | at most 220 | 180.96 | mW | tt sample 8 | 172.35 | 180.96 | met on the schematic |
 | SystemVerilog model frequency against the transistors, worst of five tuning voltages | at most 0.5 |  | % |  |  |  | not measured |
 | Phase noise at 10 MHz offset, Leeson estimate from .noise and tank Q | at most -95 | -104.15 | dBc/Hz | tt | -112.25 | -104.15 | met on the schematic (stretch) |
-| Frequency of the quad run at its corner's VTUNE, nominal devices | at least 79, at most 81 | 77.583 | GHz | slow | 77.583 | 81.339 | missed on the schematic |
-| Peak collector-emitter voltage of any HBT over the whole run, EN low and both edges included | at most 1.5 | 1.4821 | V | fast sample 2 | 1.3069 | 1.4821 | met on the schematic |
-| Peak base-collector forward voltage of any HBT | at most 0.4 | 0.43861 | V | slow sample 8 | 0.34644 | 0.43861 | missed on the schematic |
-| Peak base-emitter reverse voltage of any HBT | at most 1 | -0.23394 | V | fast sample 8 | -0.43462 | -0.23394 | met on the schematic |
-| Peak gate voltage of any sg13_lv device to its other terminals | at most 1.32 | 1.2194 | V | fast sample 1 | 0.54066 | 1.2194 | met on the schematic |
-| Peak gate voltage of any sg13_hv device to its other terminals | at most 3.6 | 3.0195 | V | fast sample 2 | 2.7528 | 3.0195 | met on the schematic |
-| Largest second harmonic at the four 80 GHz outputs | at most -20 | -26.289 | dBc | tt | -28.112 | -26.289 | met on the schematic |
-| EN edge to VBN within 5% of its final value | at most 0.3 | 0.24444 | ns | slow sample 1 | 0.23645 | 0.24444 | met on the schematic |
-| I/Q error with 2 fF of cap_cmim added at B_IP and B_IN, nominal devices | at most 2.8 | 2.6664 | deg | tt | 2.6664 | 2.6664 | met on the schematic |
+| Frequency of the quad run at its corner's VTUNE, nominal devices | at least 79, at most 81 | 77.584 | GHz | slow | 77.584 | 81.341 | missed on the schematic |
+| Peak collector-emitter voltage of any HBT over the whole run, EN low and both edges included | at most 1.5 | 1.4821 | V | fast sample 2 | 1.3062 | 1.4821 | met on the schematic |
+| Peak base-collector forward voltage of any HBT | at most 0.4 | 0.45547 | V | slow sample 1 | 0.34637 | 0.45547 | missed on the schematic |
+| Peak base-emitter reverse voltage of any HBT | at most 1 | -0.22377 | V | fast sample 1 | -0.43413 | -0.22377 | met on the schematic |
+| Peak gate voltage of any sg13_lv device to its other terminals | at most 1.32 | 1.2544 | V | fast sample 1 | 0.52657 | 1.2544 | met on the schematic |
+| Peak gate voltage of any sg13_hv device to its other terminals | at most 3.6 | 3.0185 | V | fast sample 2 | 2.7528 | 3.0185 | met on the schematic |
+| Largest second harmonic at the four 80 GHz outputs | at most -20 | -26.288 | dBc | tt | -28.113 | -26.288 | met on the schematic |
+| EN edge to VBN within 5% of its final value | at most 0.3 | 0.24575 | ns | slow sample 1 | 0.2359 | 0.24575 | met on the schematic |
+| I/Q error with 2 fF of cap_cmim added at B_IP and B_IN, nominal devices | at most 2.8 | 2.665 | deg | tt | 2.665 | 2.665 | met on the schematic |
 | Sign changes of the tuning slope over the five VTUNE points | at most 0 | 0 |  | tt temp=0 | 0 | 0 | met on the schematic |
 | Peak collector-emitter voltage of any HBT over the five VTUNE points | at most 1.5 | 1.3767 | V | fast temp=0 | 1.2041 | 1.3767 | met on the schematic |
 | Peak gate voltage of any sg13_lv device over the five VTUNE points | at most 1.32 | 1.3026 | V | fast temp=0 | 1.1197 | 1.3026 | met on the schematic |
