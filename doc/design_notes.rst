@@ -133,3 +133,11 @@ cut only ``;`` comments and read the comment's last word as the model. The efbuf
 transistors were therefore missing from the device-voltage rows of the first runs. The
 generator now cuts both comment forms, as ngspice and signoff do, and
 ``tests/test_stress.py`` checks that every HBT and MOS line of every leaf gives a device.
+
+Tune runs timed out on a busy machine
+-------------------------------------
+
+Two complete CI runs started side by side on one 8-core machine each took twice as long, and
+every tune run passed signoff's 20 minute time-out, so the tuning rows gave no value. One
+tune run takes about 9 minutes alone. The time-out is now 90 minutes for tune and 40 for quad
+and skew, which leaves room for a machine with fewer cores.
