@@ -24,11 +24,12 @@ def test_every_device_is_found():
             elif subckt and DEVICE.match(line.strip()):
                 expected.setdefault(subckt, set()).add(words[0].lower())
     found = {name: {device for device, _, model in circuit["devices"]
-                    if model in ("npn13g2",) or model.startswith(("sg13_lv_", "sg13_hv_"))}
+                    if model == "npn13g2" or model.startswith(("sg13_lv_", "sg13_hv_"))}
              for name, circuit in stress.subcircuits().items()}
     for name, devices in expected.items():
         print(f"{name}: {len(devices)} devices")
-        assert found.get(name, set()) == devices, f"{name}: {sorted(devices - found.get(name, set()))} missed"
+        seen = found.get(name, set())
+        assert seen == devices, f"{name}: {sorted(devices - seen)} missed"
 
 
 def test_comments_do_not_become_nodes(tmp_path):
