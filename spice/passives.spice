@@ -1,16 +1,38 @@
 * snapquad passives, lumped pi models
 
-* tank coil, 50 pH, Q of 12 at 80 GHz
-* The series resistance sets Q at 80 GHz; the shunt branches are the
-* coil's oxide capacitance to substrate with its loss.
-.subckt snapquad_coil a b vee
-l1 a m 50p
-r1 m b 2.09
-cox1 a s1 2f
-rsub1 s1 vee 400
-cox2 b s2 2f
-rsub2 s2 vee 400
-.ends snapquad_coil
+.include coils.spice
+
+* tank coils, two centre-tapped spirals with their taps on P
+* Each half presents 50 pH with a Q of 12 at 80 GHz in the quadrature mode. The coupling
+* inside a pair lifts the pair's common mode well above the quadrature mode, which is
+* what holds the two halves of a pair in antiphase. The shunt branches are the coil's
+* oxide capacitance to substrate with its loss.
+.subckt snapquad_coils b_ip b_in b_qp b_qn p vee
+l_ip b_ip m_ip {coil_l_half}
+r_ip m_ip p {coil_r_half}
+l_in b_in m_in {coil_l_half}
+r_in m_in p {coil_r_half}
+l_qp b_qp m_qp {coil_l_half}
+r_qp m_qp p {coil_r_half}
+l_qn b_qn m_qn {coil_l_half}
+r_qn m_qn p {coil_r_half}
+k_i l_ip l_in {coil_k_pair}
+k_q l_qp l_qn {coil_k_pair}
+k_ip_qp l_ip l_qp {coil_k_ip_qp}
+k_ip_qn l_ip l_qn {coil_k_ip_qn}
+k_in_qp l_in l_qp {coil_k_in_qp}
+k_in_qn l_in l_qn {coil_k_in_qn}
+cox_ip b_ip s_ip 2f
+rsub_ip s_ip vee 400
+cox_in b_in s_in 2f
+rsub_in s_in vee 400
+cox_qp b_qp s_qp 2f
+rsub_qp s_qp vee 400
+cox_qn b_qn s_qn 2f
+rsub_qn s_qn vee 400
+cox_p p s_p 4f
+rsub_p s_p vee 200
+.ends snapquad_coils
 
 * output transformer, 160 GHz
 * Each winding is split in two coupled halves, so that the centre taps carry the common mode. The

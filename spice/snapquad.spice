@@ -14,12 +14,9 @@
 * bias
 xbias iref en vbn vbp vbe vbh vcas vgv vcc 0 snapquad_bias
 
-* oscillator core and star-connected coils
+* oscillator core and its coils, tapped at the star node
 xcore b_ip b_qp b_in b_qn p cm_i cm_q vbn vbp vcc 0 snapquad_core
-xl_ip b_ip p 0 snapquad_coil
-xl_qp b_qp p 0 snapquad_coil
-xl_in b_in p 0 snapquad_coil
-xl_qn b_qn p 0 snapquad_coil
+xcoils b_ip b_in b_qp b_qn p 0 snapquad_coils
 
 * tuning
 xvar_ip b_ip vtune vgv 0 snapquad_var
