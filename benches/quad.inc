@@ -1,8 +1,8 @@
 * snapquad whole-circuit run, shared by quad and skew
-* VTUNE that brings the nominal circuit nearest 80 GHz at each corner, as the PLL would.
-* The corners differ in supply, so the supply picks the corner. The slow corner runs low
-* and the fast one high even at the ends of the range, so their loops rail.
-.param vtune_set={vdd < 2.45 ? 0.5 : (vdd > 2.55 ? 1.7 : 1.1)}
+* VTUNE is found for 80 GHz by two short runs in the control block, as a PLL would set it.
+* en_idle and kick serve only those runs: en_idle=1 holds EN high and a quadrature kick of about
+* 0.4 V starts the tanks near full swing. The recorded run has neither.
+.param vtune_set=1.1 en_idle=0 kick=0
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
 * S = 4.4e-22 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
 .param noise_step=0.5p noise_sigma=21u
@@ -16,7 +16,7 @@ iref vcc iref 0.5m
 riref vcc iref 1meg
 
 * enable through 1 kohm, 20 ps edges, high from 0.1 ns to 3.0 ns
-ven en_src 0 pulse(0 {vdd} 0.1n 20p 20p 2.88n 10n)
+ven en_src 0 pulse({en_idle*vdd} {vdd} 0.1n 20p 20p 2.88n 10n)
 ren en_src en 1k
 
 * tuning voltage through the loop-filter resistance
@@ -29,6 +29,12 @@ rl_qp out_qp 0 50
 rl_in out_in 0 50
 rl_qn out_qn 0 50
 rl_h out_hp out_hn 100
+
+* quadrature kick for the search runs, I first, Q a quarter period later
+ikick_ip 0 b_ip pwl(0 0 20p 0 21p {kick} 22p 0)
+ikick_in b_in 0 pwl(0 0 20p 0 21p {kick} 22p 0)
+ikick_qp 0 b_qp pwl(0 0 23p 0 24p {kick} 25p 0)
+ikick_qn b_qn 0 pwl(0 0 23p 0 24p {kick} 25p 0)
 
 * seeded tank noise, so that growth starts from noise alone
 inoise_ip 0 b_ip dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
@@ -44,6 +50,53 @@ inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 .tran 0.2p 3.4n 0 0.2p
 
 .control
+* search VTUNE, two short runs and a secant step, clamped to 0.5 to 1.7 V
+let vtune_try = vector(2)
+let f_try = vector(2)
+let vtune_try[0] = 1.1
+let step = 0
+while step < 2
+  if step = 1
+    if f_try[0] > 80e9
+      let vtune_try[1] = 1.4
+    else
+      let vtune_try[1] = 0.8
+    end
+  end
+  let v_now = vtune_try[step]
+  alterparam vtune_set = $&v_now
+  alterparam en_idle = 1
+  alterparam kick = 30m
+  reset
+  tran 0.2p 0.7n 0 0.2p
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when v(out_ip)=0 rise=20
+  meas tran t_last when v(out_ip)=0 rise=44
+  if t_last > t_first
+    let f_try[step] = 24 / (t_last - t_first)
+  else
+    echo "quad: error: the VTUNE search run at $&v_now V does not oscillate"
+    quit 1
+  end
+  destroy tran1
+  let step = step + 1
+end
+let slope = (f_try[1] - f_try[0]) / (vtune_try[1] - vtune_try[0])
+let vtune_found = vtune_try[1] + (80e9 - f_try[1]) / slope
+if vtune_found < 0.5
+  let vtune_found = 0.5
+end
+if vtune_found > 1.7
+  let vtune_found = 1.7
+end
+echo "vtune_v = $&vtune_found"
+
+* recorded run, EN pulsed, growth from noise alone
+alterparam vtune_set = $&vtune_found
+alterparam en_idle = 0
+alterparam kick = 0
+reset
 run
 rusage time
 .include benches/stress_vectors.inc

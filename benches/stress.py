@@ -20,9 +20,9 @@ def cards(path):
             yield line
 
 
-def subcircuits():
+def subcircuits(folder=ROOT / "spice"):
     found = {}
-    for path in sorted((ROOT / "spice").glob("*.spice")):
+    for path in sorted(folder.glob("*.spice")):
         name = None
         for line in cards(path):
             words = line.split()
@@ -37,8 +37,8 @@ def subcircuits():
     return found
 
 
-def top_instances():
-    for line in cards(TOP):
+def top_instances(top=TOP):
+    for line in cards(top):
         words = line.split()
         if words[0][0].lower() == "x":
             nodes = [word.lower() for word in words[1:] if "=" not in word]
@@ -53,18 +53,18 @@ def volt(name):
     return "0" if name == "0" else f"v({name})"
 
 
-def main():
-    circuits = subcircuits()
+def device_terms(top=TOP, folder=ROOT / "spice"):
+    circuits = subcircuits(folder)
     saved, terms = set(), []
 
-    # walk every leaf instance of the top netlist
-    for instance, nodes, kind in top_instances():
-        if kind not in circuits:
-            continue
+    # walk every instance of the top netlist, down through nested blocks
+    def walk(instance, kind, nodes):
         ports = dict(zip(circuits[kind]["ports"], nodes))
         for device, pins, model in circuits[kind]["devices"]:
             where = [node(ports.get(pin, f"{instance}.{pin}")) for pin in pins]
-            if model == "npn13g2":
+            if model in circuits:
+                walk(f"{instance}.{device}", model, where)
+            elif model == "npn13g2":
                 collector, base, emitter = map(volt, where[:3])
                 terms.append(("vce_all", f"{collector} - {emitter}"))
                 terms.append(("vbc_all", f"{base} - {collector}"))
@@ -77,6 +77,14 @@ def main():
                     terms.append((family, f"abs({gate} - {value})"))
                 saved.update(name for name in where[:4] if name != "0")
 
+    for instance, nodes, kind in top_instances(top):
+        if kind in circuits:
+            walk(instance, kind, nodes)
+    return terms, saved
+
+
+def main():
+    terms, saved = device_terms()
     if not terms:
         sys.exit("stress.py: no npn13G2 or MOS device found under spice/snapquad.spice")
 

@@ -15,14 +15,8 @@
 xbias iref en vbn vbp vbe vbh vcas vgv vcc 0 snapquad_bias
 
 * oscillator core and its coils, tapped at the star node
-xcore b_ip b_qp b_in b_qn p cm_i cm_q vbn vbp vcc 0 snapquad_core
+xcore b_ip b_qp b_in b_qn p cm_i cm_q vbn vbp vtune vgv vcc 0 snapquad_core
 xcoils b_ip b_in b_qp b_qn p 0 snapquad_coils
-
-* tuning
-xvar_ip b_ip vtune vgv 0 snapquad_var
-xvar_qp b_qp vtune vgv 0 snapquad_var
-xvar_in b_in vtune vgv 0 snapquad_var
-xvar_qn b_qn vtune vgv 0 snapquad_var
 
 * 80 GHz outputs
 xbuf_ip b_ip out_ip vbn vbe vcc 0 snapquad_efbuf

@@ -1,6 +1,6 @@
 * snapquad Colpitts core
 
-.subckt snapquad_core B_IP B_QP B_IN B_QN P CM_I CM_Q VBN VBP VCC VEE
+.subckt snapquad_core B_IP B_QP B_IN B_QN P CM_I CM_Q VBN VBP VTUNE VGV VCC VEE
 
 * I+ half
 * 4 separate Nx=1 instances at 2 mA each, at peak fT; four draws halve the area spread
@@ -65,12 +65,11 @@ xrc_qn VCC C_QN VEE rppd w=20e-6 l=0.5e-6 b=0
 xcc_qn C_QN VEE cap_cmim w=25.8e-6 l=25.8e-6
 
 * sense ring, emitter to the base of the phase that leads it
-* 25 fF holds the I/Q error near 1.2 deg per fF of I/Q tank imbalance; 5 fF gave 16 deg per fF.
-* It is also a third of the tank capacitance, which is what limits the tuning range.
-xcx_qp E_QP B_IP cap_cmim w=4.05e-6 l=4.05e-6
-xcx_in E_IN B_QP cap_cmim w=4.05e-6 l=4.05e-6
-xcx_qn E_QN B_IN cap_cmim w=4.05e-6 l=4.05e-6
-xcx_ip E_IP B_QN cap_cmim w=4.05e-6 l=4.05e-6
+* Each element is a varactor between two couplings, so the ring is tuning capacitance.
+xring_qp E_QP B_IP VTUNE VGV VEE snapquad_var
+xring_in E_IN B_QP VTUNE VGV VEE snapquad_var
+xring_qn E_QN B_IN VTUNE VGV VEE snapquad_var
+xring_ip E_IP B_QN VTUNE VGV VEE snapquad_var
 
 * pair-common and standing-mode loads
 * 240 ohm in each pair's leg, 50 ohm shared
@@ -82,3 +81,4 @@ xrsh S VEE VEE rppd w=4e-6 l=0.51e-6 b=0
 xrp VBP P VEE rppd w=2e-6 l=1.28e-6 b=0
 
 .ends snapquad_core
+

@@ -42,3 +42,21 @@ def test_comments_do_not_become_nodes(tmp_path):
     lines = list(stress.cards(netlist))
     print(lines)
     assert lines[1:3] == ["xq1 a b e vee npn13G2 Nx=1", "xq2 a b e vee npn13G2 Nx=1"]
+
+
+def test_nested_blocks_are_walked(tmp_path):
+    """A device inside a block that another block instantiates gets its hierarchical nodes."""
+    (tmp_path / "inner.spice").write_text(".subckt inner a b vee\n"
+                                          "xm1 n a n n sg13_lv_pmos w=1u l=0.13u\n"
+                                          ".ends inner\n")
+    (tmp_path / "outer.spice").write_text(".subckt outer x y vee\n"
+                                          "xq1 y x e vee npn13G2 Nx=1\n"
+                                          "xe1 e x vee inner\n"
+                                          ".ends outer\n")
+    top = tmp_path / "top.spice"
+    top.write_text("xtop in out 0 outer\n")
+    terms, saved = stress.device_terms(top, tmp_path)
+    print(terms)
+    assert ("vce_all", "v(out) - v(xtop.e)") in terms
+    assert ("vox_all", "abs(v(xtop.e) - v(xtop.xe1.n))") in terms
+    assert "xtop.xe1.n" in saved
