@@ -51,6 +51,9 @@ inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 .control
 * search VTUNE, two short runs and a secant step, clamped to 0.5 to 1.7 V
+* The search runs start with EN high, and the recorded run, which starts with EN low, read
+* 0.3 to 1 GHz above them at the same VTUNE, so the search aims 0.4 GHz low.
+let f_aim = 79.6e9
 let vtune_try = vector(2)
 let f_try = vector(2)
 let vtune_try[0] = 1.1
@@ -83,7 +86,7 @@ while step < 2
   let step = step + 1
 end
 let slope = (f_try[1] - f_try[0]) / (vtune_try[1] - vtune_try[0])
-let vtune_found = vtune_try[1] + (80e9 - f_try[1]) / slope
+let vtune_found = vtune_try[1] + (f_aim - f_try[1]) / slope
 if vtune_found < 0.5
   let vtune_found = 0.5
 end
