@@ -1,12 +1,14 @@
 # snapquad make targets
 
 CONFIG := signoff/snapquad.toml
+CORE_CONFIG := signoff/snapquad_core.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYDEPS := build/pydeps
 PYTHON := python3
 SEED ?= 7
 SIGNOFF_CORES ?= $(shell nproc)
 
-.PHONY: typ corners mc tune skew stab stress test extractor-test signoff pending layout drc lvs pex model datasheet clean
+.PHONY: typ corners mc tune skew stab tank crossings stress test extractor-test signoff pending layout layout-picture drc lvs pex model datasheet clean
 
 # whole circuit at typical, nominal devices
 typ: stress
@@ -20,8 +22,12 @@ corners: stress
 mc: stress
 	signoff sim $(CONFIG) quad --corner tt,slow,fast --samples 10 --seed $(SEED) --out build/sim/mc_$(SEED)
 
-tune skew stab: stress
+tune skew stab tank: stress
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@
+
+# crossed corners, outside CI; the run's table is build/signoff/snapquad_crossings/spec/table.md
+crossings: stress
+	signoff run crossings/snapquad_crossings.toml -j $(SIGNOFF_CORES)
 
 # regenerate the device-voltage vectors from the netlists
 stress: benches/stress_save.inc benches/stress_vectors.inc
@@ -32,8 +38,11 @@ benches/stress_save.inc benches/stress_vectors.inc: benches/stress.py $(wildcard
 extractor-test:
 	PYTHONPATH=$(PYDEPS) $(PYTHON) -m pytest -v tests
 
-signoff: stress
-	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
+signoff: stress layout
+	status=0; \
+	signoff run $(CORE_CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
+	signoff run $(CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -44,9 +53,23 @@ test:
 	$(MAKE) extractor-test
 	status=0; $(MAKE) signoff || status=$$?; $(MAKE) pending; exit $$status
 
-layout drc lvs pex:
-	@echo "make $@: the drawn core is not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# drawn core and its checks
+layout: build/snapquad_core.gds
+
+build/snapquad_var.gds: layout/snapquad_var.py layout/kit.py
+	$(KLAYOUT) -r layout/snapquad_var.py
+
+build/snapquad_core.gds: layout/snapquad_core.py layout/kit.py build/snapquad_var.gds
+	$(KLAYOUT) -r layout/snapquad_core.py
+
+layout-picture: build/snapquad_core.gds
+	$(KLAYOUT) -rd gds=build/snapquad_core.gds -rd png=doc/snapquad_core_layout.png -r layout/picture.py
+
+drc lvs: layout
+	signoff run $(CORE_CONFIG) --only $@ -v
+
+pex: layout
+	signoff extract $(CORE_CONFIG) snapquad_core
 
 model:
 	@echo "make model: the SystemVerilog model is not built yet; it is listed in signoff/pending" >&2
@@ -57,4 +80,4 @@ datasheet:
 	@exit 1
 
 clean:
-	rm -rf build/sim build/signoff
+	rm -rf build/sim build/signoff build/extracted build/snapquad_core.gds build/snapquad_var.gds

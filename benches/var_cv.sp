@@ -1,21 +1,22 @@
-snapquad varactor C-V at 80 GHz
+snapquad ring element C-V at 80 GHz
 
 .include spice/snapquad_var.spice
 
-* tank node, 2.25 V with the 80 GHz probe through 50 ohm
-vprobe probe 0 dc 2.25 ac 1
+* emitter end driven at its 1.4 V bias through 50 ohm, base end held at 2.25 V
+vprobe probe 0 dc 1.4 ac 1
 rprobe probe t 50
+vbase base 0 dc 2.25
 
 * tuning input through the loop-filter resistance
 vtune tune_src 0 dc 0.5
 rtune tune_src vtune 1k
 
 * VGV as the bias block presents it
-vgv gv_src 0 dc 0.84
+vgv gv_src 0 dc 0.89
 rgv gv_src vgv 8.2k
 cgv vgv 0 0.6p
 
-xvar t vtune vgv 0 snapquad_var
+xvar t base vtune vgv 0 snapquad_var
 
 .control
 let freq = 80e9
@@ -24,11 +25,11 @@ let quality = vector(13)*0
 let vox = vector(13)*0
 let index = 0
 
-* sweep VTUNE, small signal at the gate's own DC bias
+* sweep VTUNE, small signal at the element's own DC bias
 foreach tune 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7
   alter vtune dc = $tune
   op
-  let vox[index] = abs(v(xvar.gate) - v(vtune))
+  let vox[index] = abs(v(xvar.gate_a) - v(xvar.well))
   ac lin 1 80e9 80e9
   let admittance = -i(vprobe)/v(t)
   let ceff[index] = imag(admittance)/(2*pi*80e9)*1e15

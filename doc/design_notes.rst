@@ -4,7 +4,10 @@ Design notes
 Each entry is a design failure met while building snapquad, with its cause and its fix.
 Runs named ``signoff sim ... --out build/w_*`` were made with the configuration in ``signoff/``.
 Scratch runs used the same kit models and the block netlists of that moment, with ideal bias
-sources standing in for the bias block.
+sources standing in for the bias block. Runs named "tank" are the small-signal tank bench
+(``benches/tank.sp``), which drives the four tank nodes with quadrature currents at 80 GHz and
+reads each block's share of the admittance at the I+ node; a scratch copy of the cells under
+``build/`` was used for each variant.
 
 Sense ring too weak for the lock-stiffness budget
 -------------------------------------------------
@@ -141,3 +144,56 @@ Two complete CI runs started side by side on one 8-core machine each took twice 
 every tune run passed signoff's 20 minute time-out, so the tuning rows gave no value. One
 tune run takes about 9 minutes alone. The time-out is now 90 minutes for tune and 40 for quad
 and skew, which leaves room for a machine with fewer cores.
+
+Within-pair phase set by the tank alone
+---------------------------------------
+
+With four separate coils the common mode of a pair resonated close to its differential mode,
+because the other pair's coils and tanks hold P near AC ground. A detuning of one half then
+turned into phase inside the pair at about 2.6 degrees per fF. Each pair's coils are now the two
+halves of one centre-tapped spiral with its tap on P, which lifts the pair's common mode far
+above the quadrature mode without adding tank capacitance. ``spice/coils.py`` computes the
+coupling from the planned geometry (two interleaved turns on TopMetal2, 29.5 um outer side,
+4 um lines, 2 um gaps) by Greenhouse's partial-inductance method: each half has 32.6 pH of self
+inductance, the coupling inside a pair is 0.532, so each half presents 50 pH in the quadrature
+mode and 15.3 pH in the pair's common mode. The coupling between an I half and a Q half is
+-0.0077 or -0.0074, and the two nearly cancel in the differential modes. The common mode of a
+pair now resonates near 145 GHz, which raised the second harmonic at the outputs to -19.7 dBc
+on the first core (``signoff sim ... quad --corner tt --out build/sim/coil_tt``); with the varactor
+ring it reads -26.2 dBc.
+
+Sense ring as fixed tank capacitance
+------------------------------------
+
+The tank bench showed that the 25 fF cap_cmim ring presented 40 fF at each base, half the tank,
+and also gave 7.9 of the core's 10.3 mS of negative conductance (core without the ring: 14.3 fF
+and -2.5 mS). No varactor on the tank node could then tune enough. The ring is now the tuning
+element: each ring element (``snapquad_var``) is two groups of five sg13_lv_pmos cells in
+anti-series between two 300 fF couplings, with the shared n-well fed from VTUNE and both gate
+nodes from VGV, and the tank varactors are gone. The element alone reads 30.5 fF with a Q of 6.6
+at VTUNE 0.5 V and 41.2 fF with a Q of 5.7 at 1.7 V (``benches/var_cv.sp``). Cells with 1 um
+fingers (ng=10) gave the flattest negative conductance over VTUNE: ng=20 lost 1.3 mS of it at the
+high-capacitance end.
+
+Not enough loop gain at slow and 85 C
+-------------------------------------
+
+With four core units at 2 mA each and the varactor ring, the tune run at slow, 85 C decayed from
+its kick at both ends of VTUNE (``--out build/sim/v3_ts``, "oscillation not sustained"). The tank
+bench at slow and 85 C gave -3.2 mS of core conductance against 3.9 mS of loss, half of what
+typical gives. More current made it worse (10 mA a side: -2.9 mS) and less current better (6 mA:
+-3.7 mS), so the core units were in high injection at the hot slow corner. Six units at 1 mA
+each give -5.6 mS there, at 5 fF more tank capacitance and 18 mW less power, and the six area
+draws a half average better than four. The efbuf tap was cut from 11 fF over 8 fF to a single
+5 fF coupling to win that capacitance back (7.8 to 4.0 fF on the tank), which halved the output
+amplitude to about 31 mV into 50 ohm.
+
+Ring bias recovery after EN
+---------------------------
+
+The core emitters move when EN rises, and each ring element's emitter-side coupling passes the
+step to its gate node, which recovers through the gate feed. With 5 kohm feeds the quad run at
+typical read 81.37 GHz at the VTUNE where the search runs read 80.0 GHz
+(``--out build/sim/qs_tt``). The feeds are now 2 kohm (0.8 ns), at a cost of 0.25 mS of core
+conductance. The recorded run still reads 0.3 to 1 GHz above the search runs at the same VTUNE,
+so the search aims at 79.6 GHz.

@@ -132,3 +132,75 @@ Findings of the second review
      - major
      - Target 75.0 and 85.0 GHz at typical (a 20 fF varactor swing).
      - tune_low and tune_high at every corner. Open, as DR-8.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first transistor circuit was read again, with scratch runs at typical, and the plan was
+fixed once more. The status column gives the state at the signoff run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R2-1
+     - The tank's fixed parts take about 62 of the 80 fF that 50 pH allows at 80 GHz, so
+       the varactor tunes 3.1 GHz while the band's centre moves 9.2 GHz over the corners.
+     - blocker
+     - The sense ring became the tuning element (varactor cells between couplings), the
+       tank varactors were removed and the efbuf tap cut to 5 fF. The measured tank budget
+       and the band's shift split by cause are in the design notes.
+     - tune_low and tune_high at every corner, 0 and 85 C. See the README for the state.
+   * - R2-2
+     - Mismatch gives 7.06 degrees, mostly inside a pair, with the core HBTs' area draws
+       the largest contributor.
+     - blocker
+     - Centre-tapped coils (R2-9), six core units a half; the contribution table is in the
+       design notes.
+     - phase_error, amp_spread and startup over ten seeds at every corner.
+   * - R2-3
+     - The hbuf's 10 fF couplings pass little of the 2f at CM_I and CM_Q.
+     - blocker
+     - Larger couplings with a resonant input match and more hbuf gain.
+     - p160 over ten seeds at every corner; stab.
+   * - R2-4
+     - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
+     - major
+     - A discharge path for VBN with EN low; the project row off_settle.
+     - off_settle at every corner.
+   * - R2-5
+     - cap_cmim's schematic model has no plate parasitic, which hides 3 to 6 fF a coupling
+       on the tank.
+     - blocker
+     - Every ring coupling has a cparasitic for its bottom plate beside it, from the kit's
+       cap_rfcmim fit, on the inner node; the tank-side plate is the top plate. The ring is
+       drawn inside the core and extracted.
+     - tune at every corner; the extracted core's configuration.
+   * - R2-6
+     - A varactor ring sized at its high-capacitance end is too weak at its low end.
+     - major
+     - Each ring element reads 30.5 fF at its low end (24 fF or more).
+     - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE.
+   * - R2-7
+     - A ring cell sees about 1.35 times the base swing, which stresses a single oxide.
+     - major
+     - Two cell groups in anti-series a ring element, sharing one n-well fed from VTUNE,
+       both gates from VGV through 2 kohm.
+     - vox_peak and tune_vox_peak at every corner; tune_kvco.
+   * - R2-8
+     - The quad bench picked VTUNE from the supply, which a crossed corner defeats.
+     - major
+     - The quad bench finds VTUNE itself with two short runs and a secant step.
+     - quad_band at every corner and in the crossed corners.
+   * - R2-9
+     - The pair's common mode resonates near its differential mode, so a half's detuning
+       becomes within-pair phase.
+     - blocker
+     - Each pair's coils are one centre-tapped spiral tapped at P; coupling 0.532 and an
+       I-to-Q coupling of -0.0077 from ``spice/coils.py``.
+     - phase_error and amp_spread over ten seeds at every corner; p160.

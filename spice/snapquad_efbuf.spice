@@ -3,7 +3,8 @@
 .subckt snapquad_efbuf IN OUT VBN VBE VCC VEE
 
 * tap the tank
-xc1 IN tap cap_cmim w=1.8u l=1.8u $ 5 fF, about 3.5 fF into the tank with the follower's input behind it
+xc1 IN tap cap_cmim w=2.0u l=2.0u $ 6 fF, 4.9 fF into the tank at typical with the lower leg and the follower behind it
+xc2 tap VEE cap_cmim w=1.6u l=1.6u $ 4 fF, fixed share of the lower leg so that the follower's junctions set less of the tap ratio
 
 * bias and damp the base
 xrsh tap bias VEE rppd w=1.5e-6 l=1.36e-6 b=0 $ 280 ohm shunt, outweighs the follower's negative input conductance

@@ -4,20 +4,16 @@
 
 * couplings
 * The cell groups sit between two couplings, so both tank-side plates are top plates and
-* each bottom plate faces a group node.
+* each bottom plate faces a group node. The plates are left to the drawn cell's extraction,
+* because LVS refuses estimates here. The shared n-well's junction to the substrate (about
+* 18 fF for the drawn well) is in neither the MOS model nor the extraction.
 xc_a A gate_a cap_cmim w=14.1e-6 l=14.1e-6 ; 300 fF, five times a group at its largest, so the couplings cost little swing
-xp_a gate_a VEE cparasitic c=4.4f ; bottom plate, from the kit's cap_rfcmim fit
 xc_b B gate_b cap_cmim w=14.1e-6 l=14.1e-6
-xp_b gate_b VEE cparasitic c=4.4f
 
 * bias
 xr_a gate_a VGV VEE rppd w=0.5e-6 l=3.85e-6 b=0 ; 2 kohm, recovers from the EN step in under 1 ns
 xr_b gate_b VGV VEE rppd w=0.5e-6 l=3.85e-6 b=0
 xr_well well VTUNE VEE rppd w=0.5e-6 l=3.85e-6 b=0 ; 2 kohm, the shared well floats at 80 GHz
-* The shared n-well swings at the mean of the two ends. Its junction to the substrate is
-* not in the MOS model, so an estimate stands in (115 um2 and 44 um of well edge). The
-* substrate loss behind it is not modelled.
-xc_well well VEE cparasitic c=15f
 
 * anti-series cell groups
 * Both groups share one n-well, so each oxide sees about half of the element's swing. The
