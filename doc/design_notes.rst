@@ -186,7 +186,9 @@ typical gives. More current made it worse (10 mA a side: -2.9 mS) and less curre
 each give -5.6 mS there, at 5 fF more tank capacitance and 18 mW less power, and the six area
 draws a half average better than four. The efbuf tap was cut from 11 fF over 8 fF to a single
 5 fF coupling to win that capacitance back (7.8 to 4.0 fF on the tank), which halved the output
-amplitude to about 31 mV into 50 ohm.
+amplitude to about 31 mV into 50 ohm. With no fixed lower leg the follower's own junctions set the
+tap ratio, and the efbuf devices alone then gave up to 0.41 dB of amplitude spread over ten seeds
+(``--out build/sim/contrib_efbuf``). The tap is now 6 fF over 4 fF (4.9 fF on the tank).
 
 Ring bias recovery after EN
 ---------------------------
@@ -197,3 +199,130 @@ typical read 81.37 GHz at the VTUNE where the search runs read 80.0 GHz
 (``--out build/sim/qs_tt``). The feeds are now 2 kohm (0.8 ns), at a cost of 0.25 mS of core
 conductance. The recorded run still reads 0.3 to 1 GHz above the search runs at the same VTUNE,
 so the search aims at 79.6 GHz.
+
+160 GHz output with the centre-tapped coils
+-------------------------------------------
+
+With the centre-tapped tank coils the quad bench read -26.7 dBm at typical
+(``signoff sim signoff/snapquad.toml quad --corner tt --samples 0``). Each stage of the path
+was measured on that run and on a small-signal model of the buffer and transformer, driven by
+the emitter nodes as a source. The source was fitted from two scratch runs with different loads
+on CM_I and CM_Q, and it predicts a third within 0.5%.
+
+.. list-table:: What sets the 160 GHz output, typical, nominal devices
+   :header-rows: 1
+
+   * - Stage
+     - Measured
+   * - 2f at each emitter node, open circuit
+     - 25.2 mV behind 7.5 - j8.2 ohm
+   * - 2f at CM_I and CM_Q
+     - 18.5 mV each, 37 mV differential
+   * - Share that reaches the pair's bases
+     - 0.21, from the 10 fF coupling against the pair's input capacitance
+   * - Pair and cascode transconductance at 160 GHz
+     - 27 mS differential, against 35 mS at 1 GHz
+   * - Collector swing against base swing
+     - 6.5 times
+   * - Transformer
+     - 0.40 V/V, 64% of the primary power reaches the load, response peaks near 140 GHz
+
+.. list-table:: Candidate changes, each alone, small-signal model at typical
+   :header-rows: 1
+
+   * - Change
+     - Output power
+   * - Today's buffer (the transient run reads -26.7 dBm)
+     - -26.3 dBm
+   * - 30 fF coupling
+     - -21.6 dBm
+   * - 100 fF coupling
+     - -19.0 dBm
+   * - Unlimited coupling
+     - -17.3 dBm
+   * - 100 fF coupling and a 40 pH series coil
+     - -12.5 dBm (the transient run reads -12.5 dBm)
+   * - The same with the transformer retuned to 157 GHz
+     - -11.2 dBm
+
+The series coil resonates the emitter capacitors, the coupling and the pair's input
+capacitance, and it gives most of the gain. The rest came from the buffer itself. A pair
+biased with its base-collector junction 0.2 V reverse, rather than 0.3 V forward, gave 0.9 dB
+more available gain at slow. One Nx=4 device a side with an Nx=3 cascode gave 1.4 dB more than
+four Nx=1 units a side at the same current, and 13 mA in place of 10 mA gave another 0.4 dB.
+The quad bench now reads -7.7 dBm at typical, -12.7 dBm at slow and -4.0 dBm at fast.
+
+160 GHz output short of the plan at slow
+----------------------------------------
+
+The slow corner runs at 76.9 GHz, so its second harmonic is at 154 GHz, and the emitter nodes
+deliver 17.8 mV there against 25.2 mV at typical. The power available at CM_I and CM_Q is
+then -19.6 dBm, and the buffer's maximum available gain at 154 GHz is 12.5 dB, so lossless
+matching would give -7.1 dBm. The small-signal model places the rest as follows.
+
+.. list-table:: Power budget at slow, nominal devices
+   :header-rows: 1
+
+   * - Step
+     - Power
+     - Lost
+   * - Drawn from CM_I and CM_Q
+     - -20.9 dBm
+     - 1.3 dB input mismatch
+   * - Into the buffer, after the match coils
+     - -21.8 dBm
+     - 0.9 dB in the coils
+   * - Out of the cascodes
+     - -11.0 dBm
+     - 1.6 dB short of the available gain
+   * - Into 100 ohm
+     - -12.7 dBm
+     - 1.8 dB in the transformer
+
+The transformer presents a much lower load than the cascodes' optimum, because a larger ratio
+loses more in its windings than it gains. A second gain stage, or more second harmonic from the
+core, is needed to reach the planned -11 dBm at the worst seed.
+
+Buffer stack did not fit at slow with the resonant input
+--------------------------------------------------------
+
+With a current-source tail on VBN and the pair's bases on VBH, the base-collector forward
+voltages of the tail and of the pair add up to VBN plus two Vbe minus VCC, which is 0.71 V at
+slow in operation (scratch run, nominal devices). The resonant input adds about 30 mV of 2f
+swing to the pair's junction, so the two could not both stay under 0.38 V. The tail is now a
+resistor, and the pair takes its bias from VBN, so the pair and its tail copy the mirror
+reference at every corner. The cascode bases sit at VCC - 0.23 V on a divider between VCAS and
+VBH, which leaves the pair's junction near 0 V at slow and its collector-emitter voltage at
+1.3 V at fast. The pair also gains 0.9 dB at slow from its reverse-biased junction.
+
+Idle buffer pair over 1.5 V with EN low
+---------------------------------------
+
+With the pair's bases on VBN and a resistor tail, the pair's emitters sit at VEE with EN low,
+while the cascode follows its VCC-referenced base. The idle pair then read 1.58 V
+collector-emitter at typical and 1.76 V at fast (scratch operating point, EN low). With EN low
+VBH is now pulled down to a diode drop, which takes the cascode bases to about 2 V. The idle
+pair reads 1.24 V at typical and 1.38 V at fast. A diode is used rather than a resistor, because
+after EN falls the pair's bases follow VBN down slowly, and a lower cascode base would then
+forward-bias the pair's junction at slow.
+
+Bias settling slowed by the 160 GHz buffer
+------------------------------------------
+
+The first version of the new buffer read 0.332 ns for the bias to settle at slow, against
+0.3 ns (``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0``). Two
+causes were found in scratch runs at slow. The gate of the VBH switch, driven from the EN
+inverter's output, slowed the run switch of the VBN helper, and a separate small inverter
+brought the bias time from 0.308 to 0.265 ns. The 478 fF couplings also drew their charge from
+VBN at EN rising, which drained the helper's supply capacitor. The next run read 0.419 V of
+base-collector forward voltage on the VBN helper at slow. Couplings of 150 fF cost 0.1 to 0.2 dB
+of output and bring the helper to 0.374 V, and the bias settles in 0.269 ns at slow.
+
+Cascode over 1.5 V during start-up
+----------------------------------
+
+A later run read 1.505 V collector-emitter at typical and 1.562 V at fast, on the buffer's
+cascodes 0.56 ns after EN rose. VBH and the cascode bases were still recovering from their EN-low
+level behind 0.2 pF and 0.5 pF while the output had already reached full swing. With 50 fF on
+VBH and 0.2 pF on the cascode bases, which changes nothing at 160 GHz, the run reads 1.389 V at
+typical and 1.463 V at fast.

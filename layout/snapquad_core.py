@@ -13,12 +13,12 @@ import klayout.db as db  # noqa: E402
 # Device table, as in spice/snapquad_core.spice (um)
 # Each entry is for one half. The other three halves are the same drawing, turned.
 DEVICES = {
-    "q": {"count": 4},                      # xq_ip1..4, npn13G2 Nx=1, drawn as a 2 x 2 cluster
-    "q_tail": {"count": 2, "nx": 8},        # xqt_ip1..2, npn13G2 Nx=8, drawn as nx kit units each
+    "q": {"count": 6},                      # xq_ip1..6, npn13G2 Nx=1, drawn as two columns of three
+    "q_tail": {"count": 2, "nx": 6},        # xqt_ip1..2, npn13G2 Nx=6, drawn as nx kit units each
     "c_e": {"w": 3.6, "l": 3.6},            # xce_ip, emitter to CM_I
     "c_c": {"w": 25.8, "l": 25.8},          # xcc_ip, collector decoupling
-    "r_tail": {"w": 4.0, "l": 0.9},         # xrt_ip1..2, tail degeneration
-    "r_i": {"w": 8.0, "l": 0.66},           # xri_ip, emitter to tail
+    "r_tail": {"w": 3.0, "l": 0.9},         # xrt_ip1..2, tail degeneration
+    "r_i": {"w": 6.0, "l": 0.66},           # xri_ip, emitter to tail
     "r_c": {"w": 20.0, "l": 0.5},           # xrc_ip, collector feed
     "r_cm": {"w": 2.0, "l": 1.6},           # xrcm_i, xrcm_q
     "r_sh": {"w": 4.0, "l": 0.51},          # xrsh
@@ -29,7 +29,7 @@ DEVICES = {
 # Floorplan (um), in the frame of the I+ half, about the star node P
 PITCH = 7.2                  # npn13G2 unit pitch, keeps pSD 0.5 apart
 ROW_Y = 4.5                  # tail rows at +-ROW_Y
-SWAP = 4                     # first tail column whose own unit is in the south row
+SWAP = 3                     # first tail column whose own unit is in the south row
 T_TRACK = (1.0, 3.0)         # |y| of the two tail collector lanes
 T_STRAP = (3.5, 6.0)         # M1 and M2 together, where the tail lanes cross at the centre
 SHIELD = 0.5                 # half width of the VEE lane between the tail lanes
@@ -43,9 +43,10 @@ ELEMENT = (15.5, 14.5)       # lower left of the ring element's cell groups
 CLUSTER_BOTTOM = 14.5        # the core cluster stands on the tail arm's outer edge
 CLUSTER_GAP = 3.58           # from the cluster's centre line to each column of units
 BIAS_LOOPS = (86.0, 88.0)    # half sides of the VTUNE and VGV loops (Metal4)
-BIAS_RUNS = (51.2, 50.0)     # y of the VTUNE and VGV runs out to their loops (Metal3)
+BIAS_RUNS = (58.4, 57.2)     # y of the VTUNE and VGV runs out to their loops (Metal3)
 BIAS_PORTS = (60.0, 62.0)    # where VTUNE and VGV leave the east edge
-RING_GAP = 3.0               # from the last tail resistor to the VEE ring
+RING_GAP = 3.0               # least gap from the last tail resistor to the VEE ring
+RING_INSIDE = 90.75          # half side of the VEE ring's inner edge, set by the decoupling and the bias loops
 RING = 4.8                   # width of the VEE ring (Metal4, Metal5) and of the VCC ring (TopMetal2)
 
 HALVES = ["IP", "QP", "IN", "QN"]    # each turned 90 degrees anticlockwise from the one before
@@ -174,7 +175,9 @@ for low, high in (north_lane, south_lane):
     via_array(half, 1, box(T_STRAP[0], low, T_STRAP[1], high))
 
 # draw the mirror base buses
-ring_x = arm_end + 5.5 + RING_GAP
+ring_x = RING_INSIDE
+if arm_end + 5.5 + RING_GAP > ring_x + 1e-6:
+    raise RuntimeError("snapquad_core: the tail resistors run into the VEE ring")
 edge = ring_x + 2 * RING
 for side in (-1, 1):
     rect(half, 1, box(VBN_BUS[0], side * VBN_BUS[0], edge, side * VBN_BUS[1]))
@@ -246,37 +249,39 @@ pins = sorted(pins, key=lambda pin: pin.right)
 vtune_pin, vgv_pin = (box(pin.right - 0.6, pin.top - 1.0, pin.right, pin.top) for pin in pins)
 
 # Core cluster
-# Two columns of two units, turned so that the four bases face the centre line. The base net is
-# then an H of Metal1 about 15 um long, and it rises at the top of the H to the base-side coupling.
+# Two columns of three units, turned so that the six bases face the centre line. The base net is
+# then a ladder of Metal1 about 30 um long, and it rises at the top row to the base-side coupling.
 xc = coupling_a.center().y
-yc = CLUSTER_BOTTOM + 3.35 + PITCH / 2
-rows = (yc - PITCH / 2, yc + PITCH / 2)
-if yc + PITCH / 2 + 3.35 > coupling_b.bottom - 0.72 - 0.2 + 1e-6:
+if DEVICES["q"]["count"] % 2:
+    raise RuntimeError("snapquad_core: the cluster needs an even number of core units")
+levels = DEVICES["q"]["count"] // 2
+rows = [CLUSTER_BOTTOM + 3.35 + index * PITCH for index in range(levels)]
+if rows[-1] + 3.35 > coupling_b.bottom - 0.72 - 0.2 + 1e-6:
     raise RuntimeError("snapquad_core: the cluster runs under the base-side coupling")
 emitters, collectors = [], []
-# place the units and join the bases in an H
+# place the units and join the bases in a ladder
 for column, rotation in ((xc - CLUSTER_GAP, 1), (xc + CLUSTER_GAP, 3)):
     for y in rows:
         base, collector, emitter = unit(half, column, y, rotation)
         rect(half, 1, box(min(base.left, xc), y - 0.2, max(base.right, xc), y + 0.2))
         emitters.append(emitter)
         collectors.append(collector)
-rect(half, 1, box(xc - 0.2, rows[0] - 0.2, xc + 0.2, rows[1] + 0.2))
+rect(half, 1, box(xc - 0.2, rows[0] - 0.2, xc + 0.2, rows[-1] + 0.2))
 
 # raise the base to its pad and its coupling
-base_pad = box(xc - 0.5, rows[1] - 0.5, xc + 0.5, rows[1] + 0.5)
+base_pad = box(xc - 0.5, rows[-1] - 0.5, xc + 0.5, rows[-1] + 0.5)
 stack(half, base_pad, 1, 7, top_pad=2.6)
-rect(half, 6, box(xc - 0.95, rows[1], xc + 0.95, coupling_b.bottom + 1.0))
+rect(half, 6, box(xc - 0.95, rows[-1], xc + 0.95, coupling_b.bottom + 1.0))
 
 # Emitters
-# Each column joins its two emitters on Metal3, and the lower pair meets on TopMetal1, which
+# Each column joins its emitters on Metal3, and the lowest pair meets on TopMetal1, which
 # drops across the arm to the next element and branches to the emitter resistor.
 # join each column's emitters and meet under the cluster
 for emitter in emitters:
     centre = emitter.center()
     via_array(half, 2, box(centre.x - 0.5, emitter.bottom + 0.1, centre.x + 0.5, emitter.top - 0.1), enclosure=0.05)
 for column in (xc - CLUSTER_GAP, xc + CLUSTER_GAP):
-    rect(half, 3, box(column - 0.5, rows[0] - 0.9, column + 0.5, rows[1] + 0.9))
+    rect(half, 3, box(column - 0.5, rows[0] - 0.9, column + 0.5, rows[-1] + 0.9))
     stack(half, box(column - 0.5, rows[0] - 0.5, column + 0.5, rows[0] + 0.5), 3, 6)
 rect(half, 6, box(xc - CLUSTER_GAP - 0.95, rows[0] - 0.95, xc + CLUSTER_GAP + 0.95, rows[0] + 0.95))
 
@@ -293,15 +298,16 @@ rect(half, 6, box(ce_top.left + 0.2, ce_top.bottom, ce_top.right - 0.2, branch_y
 bus_y = (CLUSTER_BOTTOM - 0.75, CLUSTER_BOTTOM - 0.15)
 outer = []
 # strap each column on its outer side
-for index in (0, 2):
-    low, high = collectors[index], collectors[index + 1]
+for first in (0, levels):
+    strapped = collectors[first:first + levels]
+    low, high = strapped[0], strapped[-1]
     if low.center().x < xc:
         strip = box(low.left - 0.6, low.bottom, low.right, high.top)
     else:
         strip = box(low.left, low.bottom, low.right + 0.6, high.top)
     rect(half, 1, strip)
     rect(half, 2, box(strip.left, bus_y[0], strip.right, strip.top))
-    for pin in (low, high):
+    for pin in strapped:
         via_array(half, 1, box(strip.left, pin.bottom, strip.right, pin.top), enclosure=0.05)
     outer.append(strip)
 

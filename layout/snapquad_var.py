@@ -23,7 +23,7 @@ ROW_0 = 2.0                  # y of the first row
 ROW_PITCH = 2.2
 RESISTOR_Y = 13.5            # lower end of the bias resistors
 COUPLING_A = (0.6, 19.0)     # lower left of coupling a, above the resistors
-COUPLING_B = (18.0, 14.7)    # lower left of coupling b, over the core's cluster
+COUPLING_B = (18.0, 21.9)    # lower left of coupling b, over the core's cluster
 PINS = (15.6, 16.6)          # x of the VTUNE and VGV pins, between the couplings
 
 # kit pmos cell, ng=10: 0.51 um finger pitch, contacts from 0.07, gates from 0.34
@@ -132,8 +132,12 @@ stack(cell, drop_b, 1, 5)
 trans = db.DTrans(db.DVector(*COUPLING_B))
 place(cell, coupling, trans)
 top_b, bottom_b = plates(coupling, trans)
-rect(cell, 5, box(drop_b.left, drop_b.bottom, drop_b.right, bottom_b.bottom + 1.4))
-rect(cell, 5, box(drop_b.left, bottom_b.bottom, bottom_b.left + 0.6, bottom_b.bottom + 1.4))
+
+# run the lead below coupling a, then up into the bottom plate
+jog = box(drop_b.left, RESISTOR_Y + 0.3, bottom_b.left + 1.4, RESISTOR_Y + 1.7)
+rect(cell, 5, box(drop_b.left, drop_b.bottom, drop_b.right, jog.top))
+rect(cell, 5, jog)
+rect(cell, 5, box(bottom_b.left, jog.bottom, jog.right, bottom_b.bottom + 1.4))
 
 # Ports
 # The substrate tap gives VEE a label of its own, for the element's own checks.

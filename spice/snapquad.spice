@@ -25,7 +25,9 @@ xbuf_in b_in out_in vbn vbe vcc 0 snapquad_efbuf
 xbuf_qn b_qn out_qn vbn vbe vcc 0 snapquad_efbuf
 
 * 160 GHz output
-xhbuf cm_i cm_q hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
+xmatch_i cm_i hin_p 0 snapquad_match_coil
+xmatch_q cm_q hin_n 0 snapquad_match_coil
+xhbuf hin_p hin_n hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
 xxfmr hc_p hc_n vcc out_hp out_hn 0 snapquad_xfmr
 
 * estimated wire loads, pre-layout

@@ -68,20 +68,22 @@ xq_vbe_park vbe_collector park vbe_emitter vee npn13G2 Nx=1
 xr_vbe_emitter vbe_emitter vee vee rppd w=1.0e-6 l=1.76e-6 b=0 ; 525
 xc_vbe vbe vee cap_cmim w=8e-6 l=8e-6 ; 0.1 pF
 
-* VCAS, cascode bases on VCC
-* The 160 GHz buffer's stack fits at slow only with its cascode bases on VCC.
-xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds 40 uA of base current
+* VCAS, top of the 160 GHz cascode-base divider
+xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds the divider's 0.2 mA and the cascode base current
 
-* VBH, VCC - 0.58 V
-* VBH tracks VCC so that the 160 GHz pair keeps its base-collector junction reverse
-* biased under its VCC-fed cascode at slow and its tail out of saturation at fast.
-xr_vbh vcc vbh vee rppd w=0.5e-6 l=3.02e-6 b=0 ; 1.7k, 0.3 mA plus the pair's base current gives 0.58 V.
-* At slow the hbuf tail's base-collector junction reaches 0.4 V forward below about
-* VCC - 0.6 V, and the pair's about 80 mV above that, so VBH sits in that window.
-xr_vbh_collector vbh vbh_collector vee rppd w=0.5e-6 l=3.01e-6 b=0 ; 1.7k, brings the sink to Vce 1.0 V
-xq_vbh vbh_collector ref_base vbh_emitter vee npn13G2 Nx=1 ; mirror copy of IREF
-xr_vbh_emitter vbh_emitter vee vee rppd w=1.0e-6 l=3.75e-6 b=0 ; 1.04k, 0.3 mA
-xc_vbh vbh vee cap_cmim w=12e-6 l=12e-6 ; 0.2 pF
+* VBH, VCC - 0.58 V, foot of the same divider
+* With EN low the switch pulls VBH down to a diode drop. That takes the buffer's cascode bases
+* to about 2 V, so the idle buffer pair, whose emitters sit at VEE, stays under 1.4 V at fast.
+* A diode rather than a resistor keeps VBH high enough at slow that the pair, whose bases follow
+* VBN down slowly after EN falls, stays under 0.4 V base-collector forward.
+xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=4.365e-6 b=0 ; 2.41k, with the foot and the divider's 0.18 mA gives 0.58 V
+xr_vbh_foot vbh vee vee rppd w=0.5e-6 l=8.962e-6 b=0 ; 4.8k
+xq_vbh_diode vbh vbh vbh_diode vee npn13G2 Nx=1 ; about 1 mA with EN low
+xm_vbh_gate_up vbh_gate en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; own inverter, so the switch gate does not slow the run switch
+xm_vbh_gate_down vbh_gate en vee vee sg13_hv_nmos w=1u l=0.45u ng=1
+xn_vbh_switch vbh_diode vbh_gate vee vee sg13_hv_nmos w=10u l=0.45u ng=2 ; on with EN low, 0.2 V at 1 mA
+xr_vbh_bleed vbh_diode vee vee rppd w=0.5e-6 l=95.9e-6 b=0 ; 50k, keeps 25 uA in the diode with EN high
+xc_vbh vbh vee cap_cmim w=5.8e-6 l=5.8e-6 ; 50 fF, small so that VBH is back within 0.3 ns of EN rising
 
 * bandgap for VGV and the VBP reference
 * The PTAT current is the Vbe difference between the reference (0.5 mA, Nx=1)

@@ -2,51 +2,35 @@
 
 .subckt snapquad_hbuf INP INN OUTP OUTN VBN VBH VCAS VCC VEE
 
-* couple in from the common-mode nodes
-xcip INP bp cap_cmim w=2.53u l=2.53u $ 10 fF, 8 fF seen from CM_I in series with the base
-xcin INN bn cap_cmim w=2.53u l=2.53u
-xrbp VBH bp VEE rppd w=0.5e-6 l=1.67e-6 b=0 $ 1 kohm, low enough to damp the common-mode input
-xrbn VBH bn VEE rppd w=0.5e-6 l=1.67e-6 b=0
+* couple in from the match coils
+* A larger coupling adds little gain but more charge for VBN to deliver at EN rising, which
+* slows the bias and starves the VBN helper's supply. The bottom plate faces the base.
+xcip INP bp cap_cmim w=9.95u l=9.95u $ 150 fF, large enough to leave the resonance to the coil
+xcin INN bn cap_cmim w=9.95u l=9.95u
+xplate_p bp VEE cparasitic c=3.0f $ bottom plate by the cap_rfcmim fit
+xplate_n bn VEE cparasitic c=3.0f
 
-* input pair, four instances a side
-xqp1 cp bp tail VEE npn13G2 Nx=1 $ 1.25 mA each, fT near 320 GHz
-xqp2 cp bp tail VEE npn13G2 Nx=1
-xqp3 cp bp tail VEE npn13G2 Nx=1
-xqp4 cp bp tail VEE npn13G2 Nx=1
-xqn1 cn bn tail VEE npn13G2 Nx=1
-xqn2 cn bn tail VEE npn13G2 Nx=1
-xqn3 cn bn tail VEE npn13G2 Nx=1
-xqn4 cn bn tail VEE npn13G2 Nx=1
+* bias the pair from VBN
+* The pair and its resistor tail copy the mirror reference, so the current holds at every
+* corner and falls with VBN when EN is low.
+xrbp VBN bp VEE rppd w=0.5e-6 l=1.654e-6 b=0 $ 1 kohm, 2 kohm gained nothing
+xrbn VBN bn VEE rppd w=0.5e-6 l=1.654e-6 b=0
+
+* input pair
+xqp cp bp tail VEE npn13G2 Nx=6 $ 7 mA, its lower input resistance gives 0.7 dB more at slow than Nx=4
+xqn cn bn tail VEE npn13G2 Nx=6
+xrt1 tail VEE VEE rppd w=8e-6 l=0.869e-6 b=0 $ two 37 ohm in parallel, 14 mA with the tail at 0.26 V
+xrt2 tail VEE VEE rppd w=8e-6 l=0.869e-6 b=0
 
 * cascode
-xkp1 OUTP casb cp VEE npn13G2 Nx=1 $ unit cells keep the output loss of Cbc through rb lowest
-xkp2 OUTP casb cp VEE npn13G2 Nx=1
-xkp3 OUTP casb cp VEE npn13G2 Nx=1
-xkp4 OUTP casb cp VEE npn13G2 Nx=1
-xkn1 OUTN casb cn VEE npn13G2 Nx=1
-xkn2 OUTN casb cn VEE npn13G2 Nx=1
-xkn3 OUTN casb cn VEE npn13G2 Nx=1
-xkn4 OUTN casb cn VEE npn13G2 Nx=1
-xrcas VCAS casb VEE rppd w=4e-6 l=0.51e-6 b=0 $ 50 ohm feed
-xccas casb VEE cap_cmim w=36.5u l=36.5u $ 2 pF, grounds the cascode bases at 160 GHz, 0.6 dB more output than 500 fF
+xkp OUTP casb cp VEE npn13G2 Nx=3 $ 0.3 dB more gain at slow than Nx=4
+xkn OUTN casb cn VEE npn13G2 Nx=3
 
-* tail, 10 mA from VBN
-xt1 tail VBN te1 VEE npn13G2 Nx=4
-xt2 tail VBN te2 VEE npn13G2 Nx=4
-xt3 tail VBN te3 VEE npn13G2 Nx=4
-xt4 tail VBN te4 VEE npn13G2 Nx=4
-xt5 tail VBN te5 VEE npn13G2 Nx=4
-xrt1 te1 VEE VEE rppd w=4e-6 l=2.062e-6 b=0 $ 150 ohm, 600 ohm over Nx
-xrt2 te2 VEE VEE rppd w=4e-6 l=2.062e-6 b=0
-xrt3 te3 VEE VEE rppd w=4e-6 l=2.062e-6 b=0
-xrt4 te4 VEE VEE rppd w=4e-6 l=2.062e-6 b=0
-xrt5 te5 VEE VEE rppd w=4e-6 l=2.062e-6 b=0
-
-* damp the common mode
-* The pair follows a common-mode input into the tail capacitance, which reads as negative input
-* resistance from 40 to 240 GHz. The snubber loads only the common mode, since the tail is a virtual
-* ground for the differential signal.
-xrsn tail snub VEE rppd w=8e-6 l=0.51e-6 b=0 $ 25 ohm
-xcsn snub VEE cap_cmim w=25.8u l=25.8u $ 1 pF
+* set the cascode bases between VCAS and VBH
+* 0.23 V below VCC the bases hold the pair at 1.3 V or less at fast. With EN low VBH drops to a
+* Vbe, which takes the bases to about 2 V, so the idle pair stays under 1.4 V.
+xrcas_top VCAS casb VEE rppd w=1e-6 l=3.577e-6 b=0 $ 1 kohm
+xrcas_foot casb VBH VEE rppd w=1e-6 l=7.038e-6 b=0 $ 1.9 kohm
+xccas casb VEE cap_cmim w=12u l=12u $ 0.2 pF, as good as 2 pF at 160 GHz and settles with VBH
 
 .ends snapquad_hbuf
