@@ -30,6 +30,7 @@ SETTLE_AMP_RATIO = 0.5      # t_settle: least OUT_IP amplitude of a settled peri
 OFF_LEAST_S = 10e-12        # off_power: least EN-low stretch before EN rises
 OFF_MARGIN_S = 2e-12        # off_power: stop this long before EN leaves its low level
 OFF_EN_SHARE = 0.05         # off_power: EN's low level, as a share of v(vcc)
+OFF_SETTLE_BAND = 0.10      # off_settle: band around the EN-low supply current
 PERIOD_TOLERANCE = 0.2      # a period in the window may differ this much from the mean
 R_P160 = 100.0              # load between OUT_HP and OUT_HN, ohm
 
@@ -386,6 +387,25 @@ def bias_time(run, vbn, t_rise, t_stop, final):
     return float(tt[j] + (tt[j + 1] - tt[j]) * d[j] / (d[j] - d[j + 1]) - t_rise)
 
 
+def off_settle_time(run, current, t_fall, off_current):
+    """Time from t_fall until the supply current enters, and stays in, the band
+    of OFF_SETTLE_BAND * |off_current| around off_current, up to the run's end."""
+    t = run.t
+    after = t > t_fall
+    tt = np.concatenate(([t_fall], t[after]))
+    d = np.abs(np.concatenate(([np.interp(t_fall, t, current)], current[after]))
+               - off_current) - OFF_SETTLE_BAND * abs(off_current)
+    out = np.nonzero(d > 0.0)[0]
+    if out.size == 0:
+        return 0.0
+    j = int(out[-1])
+    if j == tt.size - 1:
+        note(f"{run.path}: the supply current never settles after EN falls; off_settle_ns "
+             f"is the run's length from the falling edge")
+        return float(t[-1] - t_fall)
+    return float(tt[j] + (tt[j + 1] - tt[j]) * d[j] / (d[j] - d[j + 1]) - t_fall)
+
+
 def measure_quad(path):
     run = Run(path)
     t = run.t
@@ -394,7 +414,8 @@ def measure_quad(path):
     hp, hn = run.vec("v(out_hp)"), run.vec("v(out_hn)")
     vbn = run.vec("v(vbn)")
     supply_name = "v(vsup)" if run.has("v(vsup)") else "v(vcc)"
-    power = run.vec(supply_name) * -run.vec("i(vsupply)")
+    current = -run.vec("i(vsupply)")
+    power = run.vec(supply_name) * current
     peaks = device_peaks([run])
     t_rise, t_fall = enable_edges(run)
 
@@ -461,6 +482,10 @@ def measure_quad(path):
         raise MeasureError(f"{path}: EN rises {(t_rise - t[0]) * 1e9:.4g} ns into the run; "
                            f"off power needs {OFF_LEAST_S * 1e9:.3g} ns of EN low before it")
     fig["off_power_mw"] = 1e3 * time_mean(t, power, t[0], off1)
+    off_current = time_mean(t, current, t[0], off1)
+    if off_current == 0.0:
+        raise MeasureError(f"{path}: no supply current with EN low; the off_settle band is empty")
+    fig["off_settle_ns"] = 1e9 * off_settle_time(run, current, t_fall, off_current)
     fig.update(peaks)
     note(f"{path}: EN {t_rise * 1e9:.4f} to {t_fall * 1e9:.4f} ns, window "
          f"{w0 * 1e9:.4f} to {w1 * 1e9:.4f} ns, supply {supply_name}")

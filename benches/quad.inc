@@ -47,5 +47,5 @@ inoise_qn 0 b_qn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 .save v(out_ip) v(out_qp) v(out_in) v(out_qn) v(out_hp) v(out_hn)
 .save v(b_ip) v(b_qp) v(b_in) v(b_qn)
 .include benches/stress_save.inc
-.tran 0.2p 3.4n 0 0.2p
+.tran 0.2p 3.7n 0 0.2p
 

@@ -1,9 +1,9 @@
 * snapquad VTUNE search and recorded run, shared by quad and skew
 .control
 * search VTUNE, two short runs and a secant step, clamped to 0.5 to 1.7 V
-* The search runs start with EN high, and the recorded run, which starts with EN low, read
-* 0.3 to 1 GHz above them at the same VTUNE, so the search aims 0.4 GHz low.
-let f_aim = 79.6e9
+* The search runs start with EN high, and the recorded run, which starts with EN low, reads
+* 0.7 to 1.4 GHz above them at the same VTUNE, so the search aims 0.8 GHz low.
+let f_aim = 79.2e9
 let vtune_try = vector(2)
 let f_try = vector(2)
 let vtune_try[0] = 1.1

@@ -197,8 +197,9 @@ The core emitters move when EN rises, and each ring element's emitter-side coupl
 step to its gate node, which recovers through the gate feed. With 5 kohm feeds the quad run at
 typical read 81.37 GHz at the VTUNE where the search runs read 80.0 GHz
 (``--out build/sim/qs_tt``). The feeds are now 2 kohm (0.8 ns), at a cost of 0.25 mS of core
-conductance. The recorded run still reads 0.3 to 1 GHz above the search runs at the same VTUNE,
-so the search aims at 79.6 GHz.
+conductance. The recorded run still reads 0.7 to 1.4 GHz above the search runs at the same
+VTUNE (81.0 GHz at typical with the search aimed at 79.6 GHz, ``--out build/sim/m1_quad``), so
+the search aims at 79.2 GHz.
 
 160 GHz output with the centre-tapped coils
 -------------------------------------------
@@ -248,17 +249,18 @@ on CM_I and CM_Q, and it predicts a third within 0.5%.
 The series coil resonates the emitter capacitors, the coupling and the pair's input
 capacitance, and it gives most of the gain. The rest came from the buffer itself. A pair
 biased with its base-collector junction 0.2 V reverse, rather than 0.3 V forward, gave 0.9 dB
-more available gain at slow. One Nx=4 device a side with an Nx=3 cascode gave 1.4 dB more than
-four Nx=1 units a side at the same current, and 13 mA in place of 10 mA gave another 0.4 dB.
-The quad bench now reads -7.7 dBm at typical, -12.7 dBm at slow and -4.0 dBm at fast.
+more available gain at slow. At 13 mA an Nx=6 pair device a side gave 0.7 dB more at slow than
+Nx=4, because its lower input resistance matches the low source resistance of CM_I and CM_Q
+better, and an Nx=3 cascode gave 0.3 dB more than Nx=4. The results of the finished buffer are
+in the last entries below.
 
 160 GHz output short of the plan at slow
 ----------------------------------------
 
 The slow corner runs at 76.9 GHz, so its second harmonic is at 154 GHz, and the emitter nodes
 deliver 17.8 mV there against 25.2 mV at typical. The power available at CM_I and CM_Q is
-then -19.6 dBm, and the buffer's maximum available gain at 154 GHz is 12.5 dB, so lossless
-matching would give -7.1 dBm. The small-signal model places the rest as follows.
+then -19.6 dBm, and the buffer's maximum available gain at 154 GHz is 12.3 dB, so lossless
+matching would give -7.3 dBm. The small-signal model places the rest as follows.
 
 .. list-table:: Power budget at slow, nominal devices
    :header-rows: 1
@@ -267,21 +269,22 @@ matching would give -7.1 dBm. The small-signal model places the rest as follows.
      - Power
      - Lost
    * - Drawn from CM_I and CM_Q
-     - -20.9 dBm
-     - 1.3 dB input mismatch
+     - -20.4 dBm
+     - 0.8 dB input mismatch
    * - Into the buffer, after the match coils
-     - -21.8 dBm
-     - 0.9 dB in the coils
+     - -21.3 dBm
+     - 1.0 dB in the coils
    * - Out of the cascodes
-     - -11.0 dBm
-     - 1.6 dB short of the available gain
+     - -10.4 dBm
+     - 1.4 dB short of the available gain
    * - Into 100 ohm
-     - -12.7 dBm
-     - 1.8 dB in the transformer
+     - -12.1 dBm
+     - 1.7 dB in the transformer
 
 The transformer presents a much lower load than the cascodes' optimum, because a larger ratio
-loses more in its windings than it gains. A second gain stage, or more second harmonic from the
-core, is needed to reach the planned -11 dBm at the worst seed.
+loses more in its windings than it gains, and it also has to keep the collector swing at fast
+within the collector-emitter limit. A second gain stage, or more second harmonic from the core,
+is needed to reach the planned -11 dBm at the worst seed.
 
 Buffer stack did not fit at slow with the resonant input
 --------------------------------------------------------
@@ -302,7 +305,7 @@ With the pair's bases on VBN and a resistor tail, the pair's emitters sit at VEE
 while the cascode follows its VCC-referenced base. The idle pair then read 1.58 V
 collector-emitter at typical and 1.76 V at fast (scratch operating point, EN low). With EN low
 VBH is now pulled down to a diode drop, which takes the cascode bases to about 2 V. The idle
-pair reads 1.24 V at typical and 1.38 V at fast. A diode is used rather than a resistor, because
+pair reads 1.23 V at typical and 1.36 V at fast. A diode is used rather than a resistor, because
 after EN falls the pair's bases follow VBN down slowly, and a lower cascode base would then
 forward-bias the pair's junction at slow.
 
@@ -326,3 +329,55 @@ cascodes 0.56 ns after EN rose. VBH and the cascode bases were still recovering 
 level behind 0.2 pF and 0.5 pF while the output had already reached full swing. With 50 fF on
 VBH and 0.2 pF on the cascode bases, which changes nothing at 160 GHz, the run reads 1.389 V at
 typical and 1.463 V at fast.
+
+Cascode over 1.5 V after EN falls
+---------------------------------
+
+A scratch run with EN falling at 1.5 ns, so that the decay can be followed for 2 ns, read
+1.496 V collector-emitter on the cascodes at typical and 1.526 V at fast, 0.6 to 0.8 ns after
+EN fell. The VBH switch had taken the cascode bases down within 0.3 ns, while the oscillation
+and VBN, whose helper cannot sink, take well over 1 ns to decay. The switch gate now charges
+through 58 kohm, so the cascode bases follow about 1 ns after EN falls. The same run reads
+1.35 V on the cascodes and 1.22 V on the pair at typical, and 1.41 V and 1.40 V at fast. If VBN
+is later given a discharge path, the delay must be shortened with it, because the idle pair
+reaches 1.76 V at fast when its current stops while the cascode bases are still high.
+
+Bias transistors near the base-collector limit at slow
+------------------------------------------------------
+
+A rerun of sample 1 of ``signoff sim signoff/snapquad.toml quad --corner slow --samples 10``
+that wrote every device node put the sense transistor at 0.407 V of base-collector forward
+voltage, the VBN helper at 0.379 V and the PTAT transistor at 0.371 V. The bias block keeps
+its own transistors at 0.38 V or less, under the 0.4 V row. The sense transistor had its
+base on VBN while the park clamp held its collector about 0.35 V lower. Its base now takes
+0.85 VBN from a tap of the VBN bleed, with 1.15 kohm of degeneration for about 130 uA. The
+helper's collector dipped 50 mV as it sourced the tail base charge at EN rising, so the
+helper supply capacitor was doubled to 3 pF. With its base on the tap the sense no longer
+conducts with EN low, which raised the EN-low park node at fast by 34 mV, and the park
+divider's foot was cut from 14.1 to 13.4 kohm to hold VBP, VBE and the sense's Vce where
+they were. Over the same ten seeds (which are new draws, because the added resistor moves
+every later mismatch draw) the sense reads 0.23 V at most, the helper 0.32 V and the PTAT
+transistor 0.371 V. The row itself stays open at 0.474 V. Its peaks are the core tails
+about 0.35 ns after EN rises, while VBP is still parked, and the 80 GHz buffer tails during
+start-up.
+
+VBN discharge against the core tails' Vce at fast
+--------------------------------------------------
+
+A diode-connected bank of 100 tail units on VBN, switched at its foot by a 40 um sg13_hv
+NMOS driven from EN, settled the supply current in 0.42 ns at tt, 0.51 ns at slow and
+0.64 ns at fast (``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0``),
+but the core tails reached 1.61 V at fast and t_bias rose to 0.31 ns at slow. The driver's
+26 um of gate on EN slowed the pin's edge and released the bank 0.2 ns after EN rose. The
+Vce excess has a deeper cause. Once the tails stop, a core emitter falls only as fast as
+the 1% trickle discharges it, so each tail collector sits at VBP less a trickle Vbe. At fast
+VBP parks at 2.15 V with a time constant of about 0.25 ns, set by its 383 ohm against the
+core's base network, and the core transistors are still several kelvin warm from operation
+(their thermal time constant is near 5 ns). The tails therefore sit near 1.50 V for
+nanoseconds after any quick turn-off. Scratch copies of the quad deck with the whole circuit
+read 1.52 to 1.57 V at fast with weaker switches, a bank on the trickle stack, a three times
+stiffer park divider or a VBP driver of 2.5 times the current. Only a discharge too slow to
+settle within the run stayed under 1.5 V. No discharge is fitted and the off_settle row
+stays open. It needs VBP to park about 60 mV lower at fast and to get there before the
+tails stop, which calls for a faster park node, a VBP driver of lower impedance and a check
+of every stack's Vce with EN low while the core is still warm.

@@ -18,11 +18,12 @@ xr_helper_supply vcc helper_supply vee rppd w=1.0e-6 l=6.31e-6 b=0 ; 1.7k, 0.3 m
 xq_clamp_upper helper_supply helper_supply clamp_mid vee npn13G2 Nx=1 ; diode
 xq_clamp_lower clamp_mid clamp_mid clamp_foot vee npn13G2 Nx=1 ; diode
 xr_clamp_foot clamp_foot vee vee rppd w=1.0e-6 l=1.97e-6 b=0 ; 580, sets the 0.15 V above 2 Vbe
-xc_helper_supply helper_supply vee cap_cmim w=32e-6 l=32e-6 ; 1.5 pF, supplies the 0.2 pC base charge of the tails at EN rising
+xc_helper_supply helper_supply vee cap_cmim w=45e-6 l=45e-6 ; 3 pF, supplies the 0.2 pC base charge of the tails at EN rising with a 25 mV dip, so the helper base-collector stays under 0.35 V at slow
 
 * VBN beta helper
 xq_helper helper_supply helper_base vbn vee npn13G2 Nx=1 ; emitter follower, sources the tail base charge at EN rising
-xr_helper_bleed vbn vee vee rppd w=0.5e-6 l=27.56e-6 b=0 ; 14.3k, 80 uA bleed, centred on 70 uA of tail base current to match the reference helper
+xr_helper_bleed vbn sense_base vee rppd w=0.5e-6 l=3.6e-6 b=0 ; 1.9k over 12.4k, 80 uA bleed, centred on 70 uA of tail base current to match the reference helper
+xr_sense_base sense_base vee vee rppd w=0.5e-6 l=23.9e-6 b=0 ; taps 0.87 VBN for the sense base
 xp_run helper_base en_bar iref vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; EN high, helper base on the reference
 xp_park helper_base en trickle_top vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; EN low, helper base on the trickle stack
 
@@ -44,11 +45,11 @@ xr_gate_foot sense_gate vee vee rppd w=0.5e-6 l=172.8e-6 b=0 ; 90k
 * park node
 * The park level follows a replica of the tail current, so VBP and VBE move
 * with VBN at both EN edges and no switch sits in their path.
-xr_park_top vcc park vee rppd w=1.0e-6 l=39.97e-6 b=0 ; 10.4k, with the foot 0.576 VCC and 6k source resistance
-xr_park_foot park vee vee rppd w=1.0e-6 l=54.29e-6 b=0 ; 14.1k
-xn_sense_cascode park sense_gate sense_collector vee sg13_hv_nmos w=40u l=0.45u ng=4 ; holds the sense Vce under 1.35 V with EN low, triode with EN high
-xq_sense sense_collector vbn sense_emitter vee npn13G2 Nx=1 ; tail replica, pulls the park node down once the tails conduct
-xr_sense sense_emitter vee vee rppd w=0.5e-6 l=5.18e-6 b=0 ; 2.8k, about 110 uA with EN high
+xr_park_top vcc park vee rppd w=1.0e-6 l=39.97e-6 b=0 ; 10.4k, with the foot 0.563 VCC and 5.9k source resistance
+xr_park_foot park vee vee rppd w=1.0e-6 l=51.6e-6 b=0 ; 13.4k, sets the EN-low park at fast to 1.45 V now that the sense no longer leaks there
+xn_sense_cascode park sense_gate sense_collector vee sg13_hv_nmos w=40u l=0.45u ng=4 ; holds the sense Vce under 1.5 V with EN low, triode with EN high
+xq_sense sense_collector sense_base sense_emitter vee npn13G2 Nx=1 ; tail replica on 0.87 VBN, pulls the park node down once the tails conduct
+xr_sense sense_emitter vee vee rppd w=1.0e-6 l=3.85e-6 b=0 ; 1k, about 170 uA with EN high and nearly off with EN low
 xq_park_clamp helper_supply helper_supply park_clamp vee npn13G2 Nx=1 ; stops the park node near Vbe + 0.1 V
 xr_park_clamp park_clamp park vee rppd w=1.0e-6 l=7.47e-6 b=0 ; 2k, keeps the sense base-collector under 0.4 V forward
 
@@ -75,11 +76,14 @@ xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds the divider's 0.2 
 * With EN low the switch pulls VBH down to a diode drop. That takes the buffer's cascode bases
 * to about 2 V, so the idle buffer pair, whose emitters sit at VEE, stays under 1.4 V at fast.
 * A diode rather than a resistor keeps VBH high enough at slow that the pair, whose bases follow
-* VBN down slowly after EN falls, stays under 0.4 V base-collector forward.
+* VBN down slowly after EN falls, stays under 0.4 V base-collector forward. The switch turns on
+* about 1 ns after EN falls, once the output has decayed, so that the cascodes do not carry the
+* full output swing on lowered bases.
 xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=4.365e-6 b=0 ; 2.41k, with the foot and the divider's 0.18 mA gives 0.58 V
 xr_vbh_foot vbh vee vee rppd w=0.5e-6 l=8.962e-6 b=0 ; 4.8k
 xq_vbh_diode vbh vbh vbh_diode vee npn13G2 Nx=1 ; about 1 mA with EN low
-xm_vbh_gate_up vbh_gate en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; own inverter, so the switch gate does not slow the run switch
+xm_vbh_gate_up vbh_gate_rise en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; own inverter, so the switch gate does not slow the run switch
+xr_vbh_gate vbh_gate_rise vbh_gate vee rppd w=0.5e-6 l=111e-6 b=0 ; 58k, turns the switch on about 1 ns after EN falls
 xm_vbh_gate_down vbh_gate en vee vee sg13_hv_nmos w=1u l=0.45u ng=1
 xn_vbh_switch vbh_diode vbh_gate vee vee sg13_hv_nmos w=10u l=0.45u ng=2 ; on with EN low, 0.2 V at 1 mA
 xr_vbh_bleed vbh_diode vee vee rppd w=0.5e-6 l=95.9e-6 b=0 ; 50k, keeps 25 uA in the diode with EN high

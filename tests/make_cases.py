@@ -65,6 +65,7 @@ def _quad(**kw):
         ppp=10,
         vsup=True,
         vbn=None,                           # corners after t_en: [(dt, v/VBN), ...]
+        supply_off=None,                    # corners after t_fall: [(dt, i/I_OFF), ...]
         lets=None,
         ascii=False,
     )
@@ -106,6 +107,8 @@ QUAD = {
     # (worst on the first pair). Largest amplitude first (I+), smallest last.
     # Start-up envelope; v(vbn) overshoots to 110 % and comes back, so it
     # enters its 5 % band for good 65 ps after EN. Peaks: first vce vector.
+    # After EN falls the supply current undershoots to half its EN-low value
+    # and comes back, so it enters its 10 % band for good 108 ps after the edge.
     "quad_known": _quad(
         out=[phasor(0.30, 0), phasor(0.29, 94), phasor(0.285, 183), phasor(0.28, 272)],
         h2=[0.01, 0.005, 0.005, 0.005],
@@ -113,6 +116,7 @@ QUAD = {
         t_en=30 * PS, anchor_after_en=50 * PS, tau=5 * PS,
         periods_after_anchor=27.5, ppp=12,
         vbn=[(5 * PS, 0.0), (45 * PS, 1.10), (85 * PS, 1.0)],
+        supply_off=[(60 * PS, 0.5), (120 * PS, 1.0)],
     ),
     # Pair errors -1, -1, -2, +4 (worst on the last pair); largest amplitude
     # last; peaks in the last vce vector.
@@ -125,10 +129,12 @@ QUAD = {
     # Wrong rotation sense with known mode content: c3 dominant, c1 at
     # -20 dB and c0 at -29.5 dB of it, so mode purity is -20 dB and every pair
     # is near 180 deg out. Never settles. No v(vsup) (power from v(vcc)), and
-    # only vce_ let vectors (the other peaks are not reported).
+    # only vce_ let vectors (the other peaks are not reported). The supply
+    # current stays at twice its EN-low value after EN falls.
     "quad_wrong": _quad(
         out=list(modes_to_outputs([0.01 * np.exp(1j), 0.03 * np.exp(0.5j), 0.0, 0.3])),
         ppp=8, vsup=False, lets=default_lets(first=True, families=("vce",)),
+        supply_off=[(30 * PS, 2.0)],
     ),
     # Second harmonics of known phase: -23, -26, -29 and -20 dBc, moving each
     # output's rising and falling crossings by up to 5.7 deg, in opposite
@@ -242,7 +248,12 @@ def quad_run(p):
                + [(t_fall + 5 * PS, VBN), (t_fall + 30 * PS, 0.0), (t_end, 0.0)])
     lets = [(n, [(0.0, c[0][1])] + [(t_en + dt, v) for dt, v in c] + [(t_end, c[-1][1])])
             for n, c in p["lets"]]
+    supply_pts = None
+    if p["supply_off"] is not None:
+        supply_pts = ([(t_fall, I_ON)] + [(t_fall + dt, I_OFF * i) for dt, i in p["supply_off"]]
+                      + [(t_end, I_OFF * p["supply_off"][-1][1])])
     corners = [x for x, _ in en_pts + vbn_pts] + [t_en, t_sat, t_fall]
+    corners += [x for x, _ in supply_pts or []]
     corners += [x for _, c in lets for x, _ in c]
     fine = T / p["ppp"]
     spans = [(0.0, 10 * PS), (t_en - 10 * PS, fine), (t_fall + 20 * PS, 10 * PS)]
@@ -260,7 +271,11 @@ def quad_run(p):
     diff = p["b160"] * env ** 2 * np.cos(2 * theta - 0.7) + 0.02 * env * np.cos(theta)
     cm = 0.05 * env * np.cos(theta - 0.2) + 0.03 * env ** 2 * np.cos(2 * theta + 0.9)
     en = np.interp(t, *pwl(en_pts))
-    isup = -(I_OFF + (I_ON - I_OFF) * en / VCC_PIN + I_RIPPLE * env * np.cos(2 * theta + 0.3))
+    steady = I_OFF + (I_ON - I_OFF) * en / VCC_PIN
+    if supply_pts is not None:
+        steady = np.where(t < t_fall, np.where(t < t_fall - 5 * PS, steady, I_ON),
+                          np.interp(t, *pwl(supply_pts)))
+    isup = -(steady + I_RIPPLE * env * np.cos(2 * theta + 0.3))
 
     vec = [("time", t)]
     vec += [(f"v({n})", x) for n, x in zip(("out_ip", "out_qp", "out_in", "out_qn"), outs)]
@@ -346,6 +361,7 @@ def cases():
     out["bad_value.raw"] = "\n".join(badval).encode("ascii")
     out["bad_novbn.raw"] = raw_bytes(title, [(n, v) for n, v in head12 if n != "v(vbn)"],
                                      ascii=True)
+    out["bad_nosupply.raw"] = raw_bytes(title, [(n, v) for n, v in head12 if n != "i(vsupply)"])
     nan = [(n, np.where(np.arange(v.size) == 7, np.nan, v) if n == "v(out_qp)" else v)
            for n, v in head12]
     out["bad_nan.raw"] = raw_bytes(title, nan)

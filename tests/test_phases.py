@@ -281,6 +281,20 @@ def test_known_power():
     check(fig, "off_power_mw", mc.VSUP * mc.I_OFF * 1e3, 0.002)
 
 
+def test_off_settle_known():
+    """Supply current undershoots to half its EN-low value after EN falls: in band at 108 ps."""
+    fig, _ = measure("quad", "quad_known.raw")
+    check(fig, "off_settle_ns", 0.108, 1e-4)
+
+
+def test_off_settle_never():
+    """Supply current held at twice its EN-low value: the run's length from the falling edge."""
+    wrong = mc.QUAD["quad_wrong"]
+    fig, err = measure("quad", "quad_wrong.raw")
+    check(fig, "off_settle_ns", (wrong["t_end"] - wrong["t_fall"]) * 1e9, 1e-6)
+    assert "never settles after EN falls" in err
+
+
 def test_startup_settle_and_bias():
     """Envelope at half amplitude 50 ps after EN; v(vbn) overshoots, back in band at 65 ps."""
     fig, _ = measure("quad", "quad_known.raw")
@@ -370,7 +384,7 @@ def test_quad_prints_every_figure_once():
         "periods", "f_ghz", "phase_err_deg", "phase_err_dft_deg", "iq_err_deg",
         "phase_ip_deg", "phase_qp_deg", "phase_in_deg", "phase_qn_deg",
         "amp_ip_mv", "amp_qp_mv", "amp_in_mv", "amp_qn_mv", "amp_spread_db", "amp_spread_tank_db", "h2_dbc", "mode_purity_db", "p160_dbm",
-        "t_bias_ns", "t_settle_ns", "power_mw", "off_power_mw", "vce_peak_v",
+        "t_bias_ns", "t_settle_ns", "power_mw", "off_power_mw", "off_settle_ns", "vce_peak_v",
         "vbc_fwd_peak_v", "vbe_rev_peak_v", "vox_peak_v"]
 
 
@@ -444,6 +458,7 @@ BAD = [
     ("bad_value.raw", "unparseable value"),
     ("bad_missing.raw", "cannot read"),
     ("bad_novbn.raw", "missing vector v(vbn)"),
+    ("bad_nosupply.raw", "missing vector i(vsupply)"),
     ("bad_nan.raw", "v(out_qp) is nan"),
     ("bad_short.raw", "run too short"),
     ("bad_nocross.raw", "no zero crossing"),

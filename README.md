@@ -5,25 +5,28 @@ quadrature phases at 80 GHz and a differential 160 GHz second harmonic from one 
 for the receiver of a millimetre-wave medical imaging array. Its headline figure is the
 untrimmed quadrature phase error under mismatch.
 
-Four npn13G2 Colpitts halves form two differential pairs (I and Q). Their tank coils meet at
-one star node, so only the quadrature mode can grow, and a one-way sense ring from each
-emitter to the base of the phase that leads it picks the rotation sense. The second harmonics
-of the two pairs are in antiphase at the pairs' common nodes, where a cascode buffer takes
-the 160 GHz output. The topology follows "165-GHz Transceiver in SiGe Technology" (IEEE
-Journal of Solid-State Circuits, May 2008), Section III-A, with MOS varactors added for
-tuning.
+Four npn13G2 Colpitts halves form two differential pairs (I and Q). Each pair's two tank coils
+are the halves of one centre-tapped spiral, and both taps meet at the star node P, so only the
+quadrature mode can grow and the two halves of a pair stay in antiphase. A one-way sense ring
+from each emitter to the base of the phase that leads it picks the rotation sense. Each ring
+element is a MOS varactor (two groups of sg13_lv pmos cells in anti-series between two cap_cmim
+couplings), so the ring is also the tank's tuning capacitance. The second harmonics of the two
+pairs are in antiphase at the pairs' common nodes, where a cascode buffer behind a resonant
+input match takes the 160 GHz output. The topology follows "165-GHz Transceiver in SiGe
+Technology" (IEEE Journal of Solid-State Circuits, May 2008), Section III-A, with the varactor
+ring added for tuning.
 
 ```
  IREF, EN --> [bias] --VBN, VBP, VBE, VBH, VCAS, VGV--> every block
- VTUNE ------> [var] x4 on the tank nodes B_IP B_QP B_IN B_QN
- 4 x 50 pH coils (lumped pi, Q 12): B_xx to the star node P
-              +---------------------- [core] -------------------------------+
-              | Q_IP Q_QP Q_IN Q_QN, C_E, R_CM, R_SH, sense ring C_X, tails |
-              +--B_IP--B_QP--B_IN--B_QN----------------CM_I---CM_Q----------+
+ 2 centre-tapped coils (lumped, 50 pH a half, Q 12): B_IP/B_IN and B_QP/B_QN, taps on P
+              +---------------------- [core] (drawn) ------------------------+
+              | 4 x 6 HBTs, C_E, R_CM, R_SH, tails                            |
+ VTUNE, VGV ->| sense ring: [var] x4, emitter to the leading base              |
+              +--B_IP--B_QP--B_IN--B_QN----------------CM_I---CM_Q-----------+
                   |     |     |     |                    |      |
-               [efbuf] x4, capacitive tap of the tank   [hbuf] cascode pair
+               [efbuf] x4, capacitive tap of the tank   match coils, [hbuf] cascode pair
                   |     |     |     |                       |
-          OUT_IP OUT_QP OUT_IN OUT_QN         output transformer (lumped pi)
+          OUT_IP OUT_QP OUT_IN OUT_QN         output transformer (lumped)
                                                      OUT_HP, OUT_HN (100 ohm)
 ```
 
@@ -91,18 +94,73 @@ make test     # extractor tests, then signoff run on every configuration, then s
 ```
 
 `make corners` runs the whole circuit at every corner and `make mc SEED=7` adds ten mismatch
-samples from one seed. `make tune`, `make skew` and `make stab` run one bench at typical.
+samples from one seed. `make tune`, `make skew`, `make stab` and `make tank` run one bench at
+typical; `tank` prints each block's share of the tank capacitance and conductance at both ends
+of VTUNE. `make crossings` runs the crossed corners (slow devices with fast passives and the
+reverse, fast and hot at the low supply, slow and cold at the high supply), which CI does not
+run; its table is in `build/signoff/snapquad_crossings/spec/table.md`.
+
+The quad bench finds VTUNE for 80 GHz itself, as a PLL would: two short runs with EN held high
+and a secant step, before the recorded run (its `vtune_v`). The tank coils' coupling comes from
+`spice/coils.py`, a partial-inductance calculation over the planned spiral, which writes
+`spice/coils.spice`.
+
+## Drawn core
+
+`layout/snapquad_core.py` draws the core on the kit's cells: the fixed npn13G2 of
+`sg13g2_pr.gds` (a tail output of Nx=6 is six kit units) and the kit's rppd and cap_cmim
+PCells. `layout/snapquad_var.py` draws one sense-ring element, the cell snapquad_var, which the
+core reads from `build/snapquad_var.gds` and places once in each half. `layout/kit.py` holds the
+layer table and the drawing helpers. The picture is `doc/snapquad_core_layout.png`.
+
+The four halves are one drawing turned by 90 degrees about the star node P, never mirrored,
+because the sense ring has a handedness. Each half holds its six core HBTs as two columns of
+three with the bases facing the centre line, its ring element in the inner corner of the
+quadrant with both couplings' top plates on the tank nodes, and its tail arm, whose mirror
+units alternate with those of the other half of its pair so that both share one centroid. CM_I
+and CM_Q cross at the centre on the same layers. The extracted base nets are 8.78 fF each and
+agree to the last digit.
+
+```
+make layout   # build/snapquad_var.gds and build/snapquad_core.gds
+make drc      # the kit's DRC decks, through signoff
+make lvs      # against spice/snapquad_core.spice and spice/snapquad_var.spice
+make pex      # build/extracted/snapquad_core.spice, capacitance only
+```
+
+`signoff/snapquad_core.toml` signs off the drawn core and its ring element: DRC, LVS,
+extraction, the three corners, the planted layout fault, and one row from `benches/core.sp`,
+which biases the core and reads the admittance at each base at 80 GHz. The base capacitance of
+the four halves must agree within 0.2 fF, because 1 fF at one base moves its pair by about
+2.6 degrees.
+
+| Port | Layer | Place |
+|---|---|---|
+| B_IP, B_QP, B_IN, B_QN | TopMetal2 | pad over each cluster |
+| P | TopMetal2 | centre |
+| CM_I, CM_Q | Metal3, Metal4 | centre crossing |
+| VBN, VTUNE, VGV | Metal1, Metal3 | east edge, under the supply rings |
+| VBP | TopMetal1 | south edge |
+| VEE | Metal4 and Metal5 | inner ring |
+| VCC | TopMetal2 | outer ring |
+
+The whole circuit in `signoff/snapquad.toml` still runs on the schematic of the core. Magic
+extracts each multi-finger pmos of the ring as single fingers, which adds about 12 fF at each
+base, and one quad run on that netlist takes about 41 CPU minutes. The n-well junction of the
+ring element is in neither the MOS model nor the extraction. Both stand in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | The five leaf blocks, the top-level netlist fragment, the lumped coil and transformer |
+| spice/ | The five leaf blocks, the top-level netlist fragment, the lumped coils and transformer, `coils.py` |
 | benches/ | ngspice testbenches, and `stress.py`, which writes the device-voltage vectors |
 | analysis/ | `phases.py`, the zero-crossing extractor, and `leeson.py`, the phase-noise estimate |
-| signoff/ | The configuration, the copy of the locked limits, and the open items |
+| layout/ | The drawn core and its ring element, KLayout scripts |
+| signoff/ | The configurations, the copy of the locked limits, and the open items |
+| crossings/ | The crossed-corner configuration, outside CI |
 | tests/ | Extractor tests, their generated cases, and the planted faults |
-| doc/ | Design review, design notes and the datasheet |
+| doc/ | Design review, design notes, the layout picture |
 
-The drawn core, the SystemVerilog model and the datasheet are not built yet. They are listed
-in `signoff/pending`, and `make layout`, `make model` and their neighbours say so and fail.
+The SystemVerilog model and the datasheet are not built yet. They are listed in
+`signoff/pending`, and `make model` and `make datasheet` say so and fail.
