@@ -366,44 +366,45 @@ def settle_time(run, t, outs, cross, t_rise, t_fall, final_amp):
     return float(ends[last] - t_rise)
 
 
-def bias_time(run, vbn, t_rise, t_stop, final):
-    """Time from t_rise until v(vbn) enters, and stays in, the band of
-    BIAS_BAND * |final| around final, up to t_stop."""
-    if final == 0.0:
-        raise MeasureError(f"{run.path}: v(vbn) settles at 0 V; its 5% band is empty")
-    t = run.t
-    inside = (t > t_rise) & (t <= t_stop)
-    tt = np.concatenate(([t_rise], t[inside]))
-    d = np.abs(np.concatenate(([np.interp(t_rise, t, vbn)], vbn[inside])) - final) \
-        - BIAS_BAND * abs(final)
+def band_entry(t, x, t0, t_stop, final, half_width):
+    """Time from t0 until x enters, and stays in, final +- half_width up to t_stop;
+    None if it is still outside at t_stop."""
+    inside = (t > t0) & (t <= t_stop)
+    tt = np.concatenate(([t0], t[inside]))
+    d = np.abs(np.concatenate(([np.interp(t0, t, x)], x[inside])) - final) - half_width
     out = np.nonzero(d > 0.0)[0]
     if out.size == 0:
         return 0.0
     j = int(out[-1])
     if j == tt.size - 1:
+        return None
+    return float(tt[j] + (tt[j + 1] - tt[j]) * d[j] / (d[j] - d[j + 1]) - t0)
+
+
+def bias_time(run, vbn, t_rise, t_stop, final):
+    """Time from t_rise until v(vbn) enters, and stays in, the band of
+    BIAS_BAND * |final| around final, up to t_stop."""
+    if final == 0.0:
+        raise MeasureError(f"{run.path}: v(vbn) settles at 0 V; its 5% band is empty")
+    settle = band_entry(run.t, vbn, t_rise, t_stop, final, BIAS_BAND * abs(final))
+    if settle is None:
         note(f"{run.path}: v(vbn) never settles; t_bias_ns is the run's length "
              f"from the EN edge")
         return float(run.t[-1] - t_rise)
-    return float(tt[j] + (tt[j + 1] - tt[j]) * d[j] / (d[j] - d[j + 1]) - t_rise)
+    return settle
 
 
 def off_settle_time(run, current, t_fall, off_current):
     """Time from t_fall until the supply current enters, and stays in, the band
     of OFF_SETTLE_BAND * |off_current| around off_current, up to the run's end."""
     t = run.t
-    after = t > t_fall
-    tt = np.concatenate(([t_fall], t[after]))
-    d = np.abs(np.concatenate(([np.interp(t_fall, t, current)], current[after]))
-               - off_current) - OFF_SETTLE_BAND * abs(off_current)
-    out = np.nonzero(d > 0.0)[0]
-    if out.size == 0:
-        return 0.0
-    j = int(out[-1])
-    if j == tt.size - 1:
+    settle = band_entry(t, current, t_fall, t[-1], off_current,
+                        OFF_SETTLE_BAND * abs(off_current))
+    if settle is None:
         note(f"{run.path}: the supply current never settles after EN falls; off_settle_ns "
              f"is the run's length from the falling edge")
         return float(t[-1] - t_fall)
-    return float(tt[j] + (tt[j + 1] - tt[j]) * d[j] / (d[j] - d[j + 1]) - t_fall)
+    return settle
 
 
 def measure_quad(path):

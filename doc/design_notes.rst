@@ -190,6 +190,113 @@ amplitude to about 31 mV into 50 ohm. With no fixed lower leg the follower's own
 tap ratio, and the efbuf devices alone then gave up to 0.41 dB of amplitude spread over ten seeds
 (``--out build/sim/contrib_efbuf``). The tap is now 6 fF over 4 fF (4.9 fF on the tank).
 
+Tank budget
+-----------
+
+The tank bench at typical (``signoff sim signoff/snapquad.toml tank --corner tt``, six core
+units, 5 fF efbuf tap, ring elements with their estimated plates and well junction) gives each
+block's share at the I+ node in the quadrature mode. The core without its ring comes from a copy
+with the ring elements removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share at typical, 27 C
+     - VTUNE 0.5 V
+     - VTUNE 1.7 V
+   * - Core HBTs, Colpitts path and core wiring
+     - 17.2 fF, -2.56 mS
+     - 17.2 fF, -2.56 mS
+   * - Sense ring (varactor elements)
+     - 45.7 fF, -4.35 mS
+     - 63.5 fF, -4.65 mS
+   * - efbuf tap
+     - 4.0 fF, 0.13 mS
+     - 4.0 fF, 0.13 mS
+   * - Coil oxide and estimated wiring
+     - 5.0 fF
+     - 5.0 fF
+   * - Coil loss
+     - 3.63 mS
+     - 3.63 mS
+
+The tap is now 4.9 fF. The band's shift from typical at VTUNE 0.5 V, one cause at a time
+(``build/split.toml``, a scratch configuration with one corner setting changed at a time), is
+in fF of tank capacitance, where 1 fF moves the band by about 0.5 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Toward slow
+     - Toward fast
+   * - HBT (cje, tf)
+     - +3.9 fF
+     - -4.0 fF
+   * - cap_cmim
+     - +1.9 fF
+     - -2.0 fF
+   * - MOS (ss, ff)
+     - -0.8 fF
+     - +0.8 fF
+   * - rppd
+     - -0.2 fF
+     - 
+   * - Supply (2.375 V, 2.625 V)
+     - +0.1 fF
+     - -0.1 fF
+   * - Temperature (85 C, 0 C)
+     - +1.9 fF
+     - -0.9 fF
+
+The HBTs set half of the spread, so the six-unit core widened it. The temperature share could be
+taken out by a VGV that rises by about 2.2 mV/K, which has not been tried.
+
+Contribution of each device class to the phase error
+----------------------------------------------------
+
+Ten seeds at typical, VTUNE held at 1.2 V, with mismatch drawn in one device class and
+``mm_ok=0`` on every other device (scratch copies of the cells of the six-unit core with the 5 fF
+efbuf tap, ``--out build/sim/contrib_*``). Within-pair is the larger of the two pairs' deviations
+from 180 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class drawn
+     - Phase error
+     - Within a pair
+     - I/Q
+     - Amplitude spread
+   * - Core HBTs
+     - 0.22 to 2.38 deg
+     - 0.25 to 1.10 deg
+     - 0.08 to 2.04 deg
+     - 0.05 to 0.43 dB
+   * - Core tails
+     - 0.30 to 1.34 deg
+     - 0.24 to 1.72 deg
+     - 0.01 to 0.42 deg
+     - 0.06 to 0.27 dB
+   * - efbuf
+     - 0.25 to 1.09 deg
+     - 0.17 to 0.84 deg
+     - 0.01 to 0.78 deg
+     - 0.11 to 0.41 dB
+   * - Ring elements
+     - 0.04 to 0.12 deg
+     - 0.01 to 0.07 deg
+     - 0.03 to 0.11 deg
+     - 0.01 to 0.02 dB
+
+The run with the core's resistors and capacitors alone failed on a stale device-voltage list and
+was not repeated, and the bias block and the 160 GHz buffer were not drawn alone. With every
+device drawn, the quad bench gave 0.89 to 2.19 degrees and 0.15 to 0.57 dB over nine seeds at
+typical (``--out build/sim/v5_mc_tt``); the tenth stopped on a time step in the 160 GHz buffer of
+that moment. The centre-tapped coils moved the core HBTs' share from within a pair (4.27 degrees
+on the first circuit) to I/Q, which the sense ring sets. The efbuf's amplitude share came from the
+single-coupling tap, which is why the tap has its lower leg again.
+
 Ring bias recovery after EN
 ---------------------------
 
