@@ -488,3 +488,16 @@ settle within the run stayed under 1.5 V. No discharge is fitted and the off_set
 stays open. It needs VBP to park about 60 mV lower at fast and to get there before the
 tails stop, which calls for a faster park node, a VBP driver of lower impedance and a check
 of every stack's Vce with EN low while the core is still warm.
+
+Tuning range with the varactor ring
+-----------------------------------
+
+The tune bench on the varactor ring (the clean-clone run of ``.ci/run`` at commit 4039f2f) reads
+74.9 to 82.7 GHz at slow and 85 C, 76.0 to 84.1 GHz at slow and 0 C, 76.9 to 85.2 GHz at typical
+and 85 C, 77.9 to 86.5 GHz at typical and 0 C, and 80.1 to 89.3 GHz at fast and 0 C, with no
+sign change of the tuning slope. The high end holds everywhere, but the fast corner at 0 C no
+longer reaches 79 GHz, because leaving the ring's estimated plates and well junction to the
+extraction moved the band up by about 1.5 GHz. The same run reads 1.526 V of collector-emitter
+voltage at fast and 0 C at VTUNE 0.5 V. Both rows stay open. The spread table above points at
+the next attempt: a VGV that rises with temperature takes out about 2.8 fF of the spread, and
+the fast corner's band can then be moved down.

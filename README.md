@@ -32,41 +32,41 @@ ring added for tuning.
 
 ## Results
 
-The table is signoff's `spec/table.md`, copied from the run of `signoff run signoff/snapquad.toml`
-(schematic netlists, the three corners, ten fixed mismatch seeds where a row asks for them) made by
-`.ci/run` in a clean clone of commit 9643530, whose netlists and benches this commit keeps. Every figure is from the schematic; none is from an
-extracted layout or the model yet. Rows that are missed stand in `signoff/pending`, with which
-`signoff run` ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`. The phase-noise row is a
-Leeson estimate from `.noise` and the tank's Q, not a periodic noise analysis.
+The figures below are from the clean-clone run of `.ci/run` at commit 4039f2f (schematic
+netlists; later commits change the extractor's code layout, the planted faults' patches, the
+search aim comment and the documents). That run had finished the drawn core's configuration,
+the nominal quad runs, five of the six tune runs, the stability bench and three of the ten
+typical mismatch seeds when these lines were written; the other mismatch seeds, the slow and
+fast mismatch runs and the skew rows had not finished and are not quoted. Every figure is from
+the schematic except the core row, which is from the extracted core. Open rows stand in
+`signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole circuit in quadrature at typical, nominal devices | at most 3 | 0.007103 | deg | tt | 0.007103 | 0.007103 | met on the schematic |
-| Whole circuit in quadrature at every corner, nominal devices | at most 3 | 0.010422 | deg | fast | 0.004299 | 0.010422 | met on the schematic |
-| Least Edwards-Sinsky stability factor of the 80 GHz and 160 GHz buffers, 1 to 400 GHz | at least 1 | 1.0373 |  | fast | 1.0373 | 1.0379 | met on the schematic |
-| Tuning range, low end (VTUNE over its range) | at most 79 | 81.862 | GHz | fast temp=0 | 73.437 | 81.862 | missed on the schematic |
-| Tuning range, high end (VTUNE over its range) | at least 81 | 75.749 | GHz | slow temp=85 | 75.749 | 85.66 | missed on the schematic |
-| Quadrature phase error at the four outputs, untrimmed, worst over mismatch seeds | at most 3 | 7.0644 | deg | slow sample 10 | 1.0386 | 7.0644 | missed on the schematic |
-| Amplitude spread among the four outputs, worst over mismatch seeds | at most 0.6 | 0.67529 | dB | tt sample 10 | 0.12276 | 0.67529 | missed on the schematic |
-| Differential 160 GHz output power into 100 ohm, worst over mismatch seeds | at least -14 | -25.81 | dBm | slow sample 7 | -25.81 | -17.551 | missed on the schematic |
-| From the enable edge until the phase error stays within 5 deg; every seed in quadrature | at most 2 | 3.2807 | ns | slow sample 7 | 0.62506 | 3.2807 | missed on the schematic |
-| Peak collector-emitter voltage of any HBT | at most 1.5 | 1.4821 | V | fast sample 2 | 1.446 | 1.4821 | met on the schematic |
-| Supply power | at most 220 | 180.96 | mW | tt sample 8 | 172.35 | 180.96 | met on the schematic |
-| SystemVerilog model frequency against the transistors, worst of five tuning voltages | at most 0.5 |  | % |  |  |  | not measured |
-| Phase noise at 10 MHz offset, Leeson estimate from .noise and tank Q | at most -95 | -104.15 | dBc/Hz | tt | -112.25 | -104.15 | met on the schematic (stretch) |
-| Frequency of the quad run at its corner's VTUNE, nominal devices | at least 79, at most 81 | 77.584 | GHz | slow | 77.584 | 81.341 | missed on the schematic |
-| Peak collector-emitter voltage of any HBT over the whole run, EN low and both edges included | at most 1.5 | 1.4821 | V | fast sample 2 | 1.3062 | 1.4821 | met on the schematic |
-| Peak base-collector forward voltage of any HBT | at most 0.4 | 0.45547 | V | slow sample 1 | 0.34637 | 0.45547 | missed on the schematic |
-| Peak base-emitter reverse voltage of any HBT | at most 1 | -0.22377 | V | fast sample 1 | -0.43413 | -0.22377 | met on the schematic |
-| Peak gate voltage of any sg13_lv device to its other terminals | at most 1.32 | 1.2544 | V | fast sample 1 | 0.52657 | 1.2544 | met on the schematic |
-| Peak gate voltage of any sg13_hv device to its other terminals | at most 3.6 | 3.0185 | V | fast sample 2 | 2.7528 | 3.0185 | met on the schematic |
-| Largest second harmonic at the four 80 GHz outputs | at most -20 | -26.288 | dBc | tt | -28.113 | -26.288 | met on the schematic |
-| EN edge to VBN within 5% of its final value | at most 0.3 | 0.24575 | ns | slow sample 1 | 0.2359 | 0.24575 | met on the schematic |
-| I/Q error with 2 fF of cap_cmim added at B_IP and B_IN, nominal devices | at most 2.8 | 2.665 | deg | tt | 2.665 | 2.665 | met on the schematic |
-| Sign changes of the tuning slope over the five VTUNE points | at most 0 | 0 |  | tt temp=0 | 0 | 0 | met on the schematic |
-| Peak collector-emitter voltage of any HBT over the five VTUNE points | at most 1.5 | 1.3767 | V | fast temp=0 | 1.2041 | 1.3767 | met on the schematic |
-| Peak gate voltage of any sg13_lv device over the five VTUNE points | at most 1.32 | 1.3026 | V | fast temp=0 | 1.1197 | 1.3026 | met on the schematic |
-| Peak base-collector forward voltage of any HBT over the five VTUNE points | at most 0.4 | 0.43924 | V | fast temp=0 | 0.34099 | 0.43924 | missed on the schematic |
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.25 GHz (1.43 V) | 79.28 GHz (1.44 V) | 80.49 GHz (1.48 V) |
+| Phase error, nominal devices | at most 3 deg | 0.061 | 0.057 | 0.046 |
+| Phase error, typical, seeds 1 to 3 | at most 3 deg | 1.26 to 1.66 | not finished | not finished |
+| Amplitude spread, typical, seeds 1 to 3 | at most 0.6 dB | 0.18 to 0.44 | not finished | not finished |
+| 160 GHz output, nominal devices | at least -14 dBm | -10.2 | -15.5 | -8.0 |
+| Start-up (t_settle), nominal devices | at most 2 ns at slow | 0.97 | 1.66 | 0.78 |
+| Peak collector-emitter voltage, nominal devices | at most 1.5 V | 1.387 | 1.343 | 1.474 |
+| Turn-off (off_settle) | at most 0.5 ns | 0.68 | 0.68 | 0.68 |
+| Supply power | at most 220 mW | 166.0 mW | 153.9 mW | 178.2 mW |
+| Second harmonic at the outputs | at most -20 dBc | -26.1 | -29.2 | -23.3 |
+| Bias settling after EN | at most 0.3 ns | 0.237 | 0.251 | 0.263 |
+| Stability factor, both buffers | at least 1 | 1.040 | 1.041 | 1.039 |
+| Base capacitance spread, extracted core | at most 0.2 fF | 0.041 | 0.043 | 0.038 |
+
+| Tune bench | 0 C | 85 C |
+|---|---|---|
+| Typical | 77.9 to 86.5 GHz | 76.9 to 85.2 GHz |
+| Slow | 76.0 to 84.1 GHz | 74.9 to 82.7 GHz |
+| Fast | 80.1 to 89.3 GHz | not finished |
+
+The tuning slope keeps its sign at every point. The fast corner at 0 C misses the low end
+(79 GHz or lower), and there the collector-emitter voltage reaches 1.526 V at VTUNE 0.5 V.
+The phase-noise row is a Leeson estimate from `.noise` and the tank's Q, not a periodic noise
+analysis.
 
 ## Pins
 
