@@ -33,8 +33,8 @@ ring added for tuning.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` at commit 4039f2f (schematic
-netlists; later commits change the extractor's code layout, the planted faults' patches, the
-search aim comment and the documents). That run had finished the drawn core's configuration,
+netlists; later commits change only the extractor's code layout, two planted faults' patches,
+the open-row list and the documents). That run had finished the drawn core's configuration,
 the nominal quad runs, five of the six tune runs, the stability bench and three of the ten
 typical mismatch seeds when these lines were written; the other mismatch seeds, the slow and
 fast mismatch runs and the skew rows had not finished and are not quoted. Every figure is from
