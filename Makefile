@@ -71,9 +71,11 @@ drc lvs: layout
 pex: layout
 	signoff extract $(CORE_CONFIG) snapquad_core
 
+# fit the SystemVerilog model to transistor runs at typical, then run it in Icarus and Verilator
 model:
-	@echo "make model: the SystemVerilog model is not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+	signoff sim $(CONFIG) model --corner tt --out build/sim/model
+	mkdir -p build/model
+	cp build/sim/model/spec/model/tt/snapquad_params.svh build/sim/model/spec/model/tt/points.csv build/model/
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet; it is listed in signoff/pending" >&2

@@ -555,6 +555,103 @@ def measure_tune(paths):
 
 
 # ---------------------------------------------------------------------------
+# model runs
+
+GROWTH_SKIP_PERIODS = 2     # periods of OUT_IP left out after the run starts (the kick)
+GROWTH_BAND = (0.02, 0.85)  # squared envelope, as a share of its final value, used for growth
+GROWTH_LEAST_PAIRS = 3      # fewest neighbouring periods inside that band
+
+
+def period_amplitudes(t, outs, rises):
+    """Mean fundamental amplitude of the outputs in each period between
+    neighbouring rising crossings, and each period's middle."""
+    m = 32
+    frac = np.arange(m) / m
+    starts, ends = rises[:-1], rises[1:]
+    tq = starts[:, None] + (ends - starts)[:, None] * frac[None, :]
+    kernel = np.exp(-2j * np.pi * frac)[None, :]
+    amps = [np.abs(2.0 / m * np.sum(interp(t, x, tq.ravel()).reshape(tq.shape) * kernel,
+                                    axis=1)) for x in outs]
+    return np.mean(amps, axis=0), 0.5 * (starts + ends)
+
+
+def growth_rate(amps, mids, final):
+    """Rate g of the envelope law d(ln a)/dt = g (1 - (a / final)^2), fitted by least
+    squares to the periods whose squared share of final lies in GROWTH_BAND before
+    the envelope first leaves it upward. Returns g in 1/s, or None if too few periods."""
+    y = (np.asarray(amps) / final) ** 2
+    above = np.nonzero(y > GROWTH_BAND[1])[0]
+    stop = int(above[0]) if above.size else y.size
+    slopes, loads = [], []
+    for k in range(stop - 1):
+        if y[k] < GROWTH_BAND[0]:
+            continue
+        slopes.append(np.log(amps[k + 1] / amps[k]) / (mids[k + 1] - mids[k]))
+        loads.append(1.0 - 0.5 * (y[k] + y[k + 1]))
+    if len(slopes) < GROWTH_LEAST_PAIRS:
+        return None
+    slopes, loads = np.array(slopes), np.array(loads)
+    return float(np.sum(slopes * loads) / np.sum(loads * loads))
+
+
+def measure_lo_point(path, periods=QUAD_PERIODS):
+    """Figures of one model-bench run: EN high throughout, the tanks kicked into
+    quadrature below full swing at the start. The window is the last `periods`
+    periods of OUT_IP, and the `periods` before it must not be larger."""
+    run = Run(path)
+    t = run.t
+    outs = [run.vec(n) for n in OUTPUTS]
+    hp, hn = run.vec("v(out_hp)"), run.vec("v(out_hn)")
+    tank = run.vec(TANKS[0])
+    vtune = run.vec("v(vtune)")
+    n = periods
+    cross = [Crossings(t, x) for x in outs]
+    r = window_end_crossings(run, cross[0], t[-1], 2 * n)
+    w0, wm, w1 = float(r[0]), float(r[n]), float(r[-1])
+    period = (w1 - wm) / n
+    check_crossings(run, LABELS, cross, wm, w1, n)
+
+    before = abs(phasors(t, outs[0], w0, wm, n)[1])
+    x1 = [phasors(t, x, wm, w1, n)[1] for x in outs]
+    if not abs(x1[0]) >= ENVELOPE_MIN_RATIO * before:
+        raise MeasureError(f"{path}: oscillation not sustained: OUT_IP amplitude of the "
+                           f"last {n} periods is {abs(x1[0]) / before:.4f} of the {n} before "
+                           f"(at least {ENVELOPE_MIN_RATIO} needed)")
+
+    fig = {"vtune_v": time_mean(t, vtune, wm, w1), "f_ghz": 1e-9 / period}
+    for k, label in enumerate(LABELS):
+        fig[f"amp_{label[4:].lower()}_mv"] = 1e3 * float(abs(x1[k]))
+    for k, label in enumerate(LABELS):
+        fig[f"lag_{label[4:].lower()}_deg"] = float(np.degrees(np.angle(x1[0] * np.conj(x1[k])))
+                                                    % 360.0)
+    fig["phase_err_deg"] = worst_phase_error(run, cross, wm, w1, period)
+
+    # The 2f lag is taken against twice the phase of OUT_IP.
+    h2 = phasors(t, hp - hn, wm, w1, n, (2,))[2]
+    fig["h2_amp_mv"] = 1e3 * float(abs(h2))
+    fig["h2_lag_deg"] = float(np.degrees(2.0 * np.angle(x1[0]) - np.angle(h2)) % 360.0)
+    fig["tank_amp_mv"] = 1e3 * float(abs(phasors(t, tank - time_mean(t, tank, wm, w1),
+                                                 wm, w1, n)[1]))
+
+    rises = cross[0].rise[GROWTH_SKIP_PERIODS:]
+    rises = rises[rises <= wm]
+    if rises.size < 2:
+        raise MeasureError(f"{path}: no whole period of OUT_IP before the window")
+    amps, mids = period_amplitudes(t, outs, rises)
+    final = float(np.mean([abs(x) for x in x1]))
+    rate = growth_rate(amps, mids, final)
+    if rate is None:
+        raise MeasureError(f"{path}: the envelope has fewer than {GROWTH_LEAST_PAIRS} "
+                           f"periods of growth between {GROWTH_BAND[0]} and "
+                           f"{GROWTH_BAND[1]} of its final power, so no growth rate")
+    if rate <= 0.0:
+        raise MeasureError(f"{path}: the envelope does not grow (rate {rate:.4g} 1/s)")
+    fig["growth_per_ns"] = 1e-9 * rate
+    note(f"{path}: window {wm * 1e9:.4f} to {w1 * 1e9:.4f} ns")
+    return fig
+
+
+# ---------------------------------------------------------------------------
 
 
 def format_figures(fig):
