@@ -501,3 +501,108 @@ extraction moved the band up by about 1.5 GHz. The same run reads 1.526 V of col
 voltage at fast and 0 C at VTUNE 0.5 V. Both rows stay open. The spread table above points at
 the next attempt: a VGV that rises with temperature takes out about 2.8 fF of the spread, and
 the fast corner's band can then be moved down.
+
+SystemVerilog model
+-------------------
+
+``model/snapquad.sv`` is a timed real-number model of the LO for records too long for
+ngspice, such as VTUNE ramps and dense tuning curves. It holds the frequency against VTUNE,
+the amplitude and phase of each 80 GHz output, the amplitude and phase of the 160 GHz output
+and the start-up envelope after EN. It updates its outputs every 0.25 ps and runs in Icarus
+Verilog (``iverilog -g2012``) and in Verilator (``--binary --timing``) with the same results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - EN
+     - logic in
+     - Enable. Every output is 0.0 while EN is low, and NaN while it is unknown.
+   * - VTUNE
+     - real in
+     - Tuning voltage in V, the 1 kohm source's level as the tune bench sets it. Values outside
+       the fitted range are held at its ends.
+   * - OUT_IP, OUT_QP, OUT_IN, OUT_QN
+     - real out
+     - 80 GHz outputs in V across their 50 ohm loads
+   * - OUT_HP, OUT_HN
+     - real out
+     - 160 GHz output in V, half the differential swing on each pin
+
+Once EN rises, the model waits 300 ps for the bias (the start-up budget's bias share, which
+the model bench does not measure) and then grows the squared envelope by the logistic law
+from the tank's thermal voltage, sqrt(kT/C) with C from the frequency and the 50 pH coil half.
+The 160 GHz output follows the square of the envelope. EN falling turns every output off at
+once, and the model has no mismatch, supply or temperature input.
+
+Fit
+~~~
+
+You make the fit with ``make model``, which runs ``signoff sim signoff/snapquad.toml model
+--corner tt --out build/sim/model`` and copies the parameter file and the transistor figures
+to ``build/model/``. The bench (``model/run_model.py``) simulates the whole circuit at twelve
+VTUNE points from 0.5 to 1.7 V with EN high from the start. Each run starts from a quadrature
+kick of about 30 mV on the four tanks, so that its growth to full swing is recorded, and stops
+at 1 ns. At most four ngspice runs go at once, and ``SNAPQUAD_MODEL_JOBS=2`` lowers that on a
+shared machine. ``analysis/phases.py`` measures the last 24 periods of each run, and the
+envelope's growth rate from the periods between 2% and 85% of the final power.
+
+``model/fit.py`` takes the seven points at 0.5, 0.7, 0.9, 1.1, 1.3, 1.5 and 1.7 V and writes
+``snapquad_params.svh`` into the run folder. Frequency follows a shape-preserving cubic
+Hermite curve through the seven points, so the model is monotone wherever the transistors are.
+Amplitudes, phases, the 160 GHz amplitude and the growth rate are interpolated linearly. The
+model's testbench (``model/tb_snapquad.sv``) then runs the model at every 0.1 V from 0.5 to
+1.7 V, measures frequency, phases and amplitudes from its own zero crossings and fails if a
+figure leaves the range that the parameter file gives for that point. The bench compares the
+model with the transistors at the other five points (0.6, 0.8, 1.2, 1.4 and 1.6 V).
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/snapquad.toml model --corner tt --out build/sim/model_1``, typical
+corner, nominal devices, schematic netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE
+     - Transistors
+     - Model (Icarus and Verilator)
+     - Difference
+   * - 0.6 V
+     - 85.687 GHz
+     - 85.684 GHz
+     - -0.004%
+   * - 0.8 V
+     - 84.918 GHz
+     - 84.922 GHz
+     - +0.004%
+   * - 1.2 V
+     - 83.168 GHz
+     - 82.966 GHz
+     - -0.242%
+   * - 1.4 V
+     - 79.654 GHz
+     - 79.817 GHz
+     - +0.204%
+   * - 1.6 V
+     - 77.794 GHz
+     - 77.780 GHz
+     - -0.018%
+
+The worst difference, 0.24% at 1.2 V, meets the specification's 0.5%. It lies at the bend of
+the ring's C-V curve, where the frequency falls 2.3 GHz between the 1.1 and 1.3 V knots.
+The model's tuning curve spans 77.53 to 86.11 GHz. At the five check points the model's
+amplitudes are within 0.16 dB of the transistors', its phases within 0.002 degrees and its
+160 GHz amplitude within 0.33 dB. It reads 0.05 degrees of phase error, -10.6 dBm at
+160 GHz at worst and at most 0.61 ns from EN to 90% of full swing. The twelve transistor
+runs took 9.9 CPU minutes and the Verilator build about half a minute more. The pin's
+v(vtune) sits 2 mV above the source at every point, which the fit ignores.
+
+The planted fault ``ring_well_on_vgv`` returns the ring element's well resistor to VGV in
+place of VTUNE. Under ``signoff run signoff/snapquad.toml --only faults -v`` the model bench
+then reads 84.60 GHz at every point, and the project row ``model_tune_low`` fails at typical.
+The frequency error stays near zero, because the model is fitted to the faulty transistors
+too.

@@ -284,7 +284,7 @@ def main():
                  "-o", "snapquad_params.svh", "--temp", env["SIGNOFF_TEMP"]], folder, "fit")
         models = model_runs(folder)
         figures = compare(points, models)
-    except (BenchError, ValueError, KeyError) as e:
+    except (BenchError, OSError, ValueError, KeyError) as e:
         print(f"run_model.py: error: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():

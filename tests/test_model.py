@@ -137,12 +137,11 @@ def test_fit_bad_input(tmp_path, name, message):
 # Model and testbench in Icarus
 
 
-def icarus(folder):
+def icarus(folder, model=ROOT / "model" / "snapquad.sv"):
     assert shutil.which("iverilog") and shutil.which("vvp"), \
         "Icarus Verilog is not on PATH, so this test cannot run"
     build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "tb.vvp"),
-                            str(ROOT / "model" / "snapquad.sv"),
-                            str(ROOT / "model" / "tb_snapquad.sv")],
+                            str(model), str(ROOT / "model" / "tb_snapquad.sv")],
                            capture_output=True, text=True, timeout=120)
     if build.returncode != 0:
         return build
@@ -168,6 +167,28 @@ def test_model_known_answer(tmp_path):
         assert fig[f"lag_2_deg_{key}"] == pytest.approx(87.0, abs=0.01)
         assert fig[f"phase_err_deg_{key}"] == pytest.approx(3.0, abs=0.01)
         assert fig[f"h2_amp_mv_{key}"] == pytest.approx(150.0 + 10.0 * v, rel=2e-3)
+
+
+@pytest.mark.parametrize("slip, message", [
+    ("phase + frequency_ghz * 1.0e-3 * STEP_PS", "FAIL: f_ghz_0p50"),
+    ("wave(phase - lag_cycles[1])", "FAIL: lag_0_deg_0p50"),
+    ("OUT_HN = -OUT_HP", "FAIL: h2_amp_0p50"),
+])
+def test_testbench_catches_a_broken_model(tmp_path, slip, message):
+    """The testbench fails a model with twice the frequency, a Q+ lag of the wrong sign or a
+    common-mode 160 GHz output."""
+    broken = {
+        "phase + frequency_ghz * 1.0e-3 * STEP_PS": "phase + 2.0 * frequency_ghz * 1.0e-3 * STEP_PS",
+        "wave(phase - lag_cycles[1])": "wave(phase + lag_cycles[1])",
+        "OUT_HN = -OUT_HP": "OUT_HN = OUT_HP",
+    }[slip]
+    text = (ROOT / "model" / "snapquad.sv").read_text()
+    assert slip in text
+    (tmp_path / "snapquad.sv").write_text(text.replace(slip, broken))
+    assert run_fit(CASES / "points_linear.csv", tmp_path / "snapquad_params.svh").returncode == 0
+    result = icarus(tmp_path, tmp_path / "snapquad.sv")
+    assert result.returncode != 0
+    assert message in result.stdout
 
 
 def test_model_without_parameters_fails(tmp_path):
