@@ -501,3 +501,110 @@ extraction moved the band up by about 1.5 GHz. The same run reads 1.526 V of col
 voltage at fast and 0 C at VTUNE 0.5 V. Both rows stay open. The spread table above points at
 the next attempt: a VGV that rises with temperature takes out about 2.8 fF of the spread, and
 the fast corner's band can then be moved down.
+
+Turn-off time budget
+--------------------
+
+The off_settle figure reads 0.68 ns at every corner because the supply current never enters
+its band before the quad run ends, 0.68 ns after EN falls. The band is 10% of the EN-low
+current, which is 0.67 mA at fast and 0.39 mA at slow. Scratch copies of the quad deck with the
+whole circuit, at the VTUNE of the signoff run and with every bias node saved
+(``build/scratch/base_fast`` and ``base_slow``), split the 0.68 ns as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What sets it
+     - Measured
+   * - VBN decay
+     - The helper cannot sink, so only the 14 kohm bleed and the tails' base current discharge
+       VBN.
+     - VBN falls from 1.058 to 0.934 V in 0.65 ns at fast against its EN-low 0.655 V. The
+       supply still draws 45 mA at fast and 42 mA at slow. This part alone sets the 0.68 ns.
+   * - Tank ring-down
+     - A Q of 12 at 80 GHz, about 50 ps once the tails stop.
+     - Not limiting.
+   * - VBP and VBE park
+     - Both follow VBN through the sense replica, so they start to move only as VBN falls.
+       VBP moves 0.22 V at fast, which is 0.57 mA through its 383 ohm.
+     - After a fast VBP step, the ring's 2 kohm gate feeds (0.8 ns) return charge into the
+       bases and hold VBP 70 to 110 mV above its park for about 0.3 ns.
+   * - VBH switch
+     - The 58 kohm gate delay.
+     - VBH leaves its EN-high level 0.45 ns after EN falls. The divider and diode current then
+       changes by about 0.7 mA, more than the slow band on its own.
+   * - 160 GHz pair bases
+     - Fed from VBN through 1 kohm, with the 150 fF coupling and the pair on each base.
+     - They follow VBN with a time constant of 0.22 to 0.29 ns, so the pair's 14 mA reaches
+       the band about 0.55 ns after VBN has fallen.
+
+The budget leaves the bias block with two demands that pull against each other. The 160 GHz
+pair needs VBN down within about 0.05 ns of EN falling, while every core tail needs VBP at its
+park before it stops, and the ring's recovery keeps VBP above its park for about 0.3 ns after
+any fast step.
+
+EN-driven park with a capacitive VBN kick
+-----------------------------------------
+
+This attempt parked VBP and VBE from EN directly and then pulled VBN down. A divider released
+by an sg13_hv NMOS on EN drove a third transistor on each of the shared VBP and VBE sink
+emitters, so both parked as soon as EN fell, and VBP parked 100 mV lower than before at fast
+(2.048 V against 2.148 V with EN low). The trickle stack was made six times larger at the same
+density and switched onto VBN by a 40 um sg13_hv NMOS with its own inverter, a 0.13 pF cap_cmim
+from an EN-driven inverter pair kicked VBN down, and the VBH gate resistor was cut to 5 kohm.
+Scratch runs with EN high from a kicked start and EN falling at 1.2 ns (``build/scratch/s5_fast``
+and ``s5_slow``) settled the supply current in 0.59 ns at fast and not within 0.9 ns at slow.
+The whole-circuit run (``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0
+--out build/sim/kick_tsf``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - off_settle_ns
+     - 0.66 (never settles)
+     - 0.66 (never settles)
+     - 0.455
+   * - t_bias_ns
+     - 0.702
+     - 0.633
+     - 0.350
+   * - vce_peak_v
+     - 1.406
+     - 1.322
+     - 1.533
+   * - vbc_fwd_peak_v
+     - 0.439
+     - 0.456
+     - 0.453
+   * - f_ghz
+     - 81.20
+     - 80.23
+     - 80.98
+
+Only the fast corner met off_settle, and there the core tails went over 1.5 V. Four causes
+were found. The kick stopped the tails about 0.2 ns after EN fell, while the ring's
+recovery still held VBP near 2.16 V, so the core tails reached 1.53 to 1.54 V at fast. The kick's rising
+step adds to the charge that the helper delivers, and the helper cannot sink, so VBN overshoots
+after EN rises. t_bias then reads 0.35 to 0.70 ns, and the larger tail current moves the
+typical band to 81.20 GHz, over the quad_band row's 81.0 GHz. The added gates on EN also moved
+its VCC/2 crossing from 0.122 to 0.141 ns. At slow the inverter pair delayed the kick to 0.25 ns,
+and the 160 GHz pair bases still carried 2.4 mA of excess current 0.5 ns after EN fell. The
+boost transistors' collectors sit on the 40 um VBP cascode, which dropped to 1.1 V during the
+step, so they reached 0.46 V of base-collector forward voltage.
+
+Two earlier variants of the same attempt failed as well. With the trickle stack switched onto
+VBN alone, the stack's own node rose 40 mV under the charge that VBN dumped into it, and VBN
+took 0.9 ns to settle. A one-shot pull-down to VEE from two series NMOS undershot VBN by 100 mV,
+which cut the core tails off entirely, so the core emitters rose to VBP minus 0.58 V and the
+tails read 1.56 V at fast.
+
+The bias block is back to its earlier state and the off_settle row stays open. The next attempt
+needs a VBP that holds its park against the ring's recovery current (a driver well below
+383 ohm during the turn-off, or a feed of the ring gates that recovers faster), and a VBN step
+whose rising edge adds no charge. The 160 GHz pair's 1 kohm base feed sets a floor near 0.5 ns
+at slow for any discharge that starts after VBP has parked.
