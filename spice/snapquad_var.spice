@@ -20,15 +20,15 @@ xr_well well VTUNE VEE rppd w=0.5e-6 l=3.85e-6 b=0 ; 2 kohm, the shared well flo
 * cells run in the kit's RF mode, which adds the channel and gate resistances; the default
 * quasi-static mode reports a Q near 300 at 80 GHz. Every cell is its own instance so that
 * each draws its own mismatch.
-xm_a1 well gate_a well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1 ; 1 um fingers at minimum length, the best Q at the high-C end
-xm_a2 well gate_a well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_a3 well gate_a well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_a4 well gate_a well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_a5 well gate_a well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_b1 well gate_b well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_b2 well gate_b well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_b3 well gate_b well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_b4 well gate_b well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
-xm_b5 well gate_b well well sg13_lv_pmos w=10e-6 l=0.13e-6 ng=10 rfmode=1
+xm_a1 well gate_a well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1 ; 1.125 um fingers at minimum length for Q, width centres the band between fast 0 C and slow 85 C
+xm_a2 well gate_a well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_a3 well gate_a well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_a4 well gate_a well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_a5 well gate_a well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_b1 well gate_b well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_b2 well gate_b well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_b3 well gate_b well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_b4 well gate_b well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
+xm_b5 well gate_b well well sg13_lv_pmos w=11.25e-6 l=0.13e-6 ng=10 rfmode=1
 
 .ends snapquad_var
