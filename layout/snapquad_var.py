@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 
 # Device table, as in spice/snapquad_var.spice (um)
 DEVICES = {
-    "m": {"count": 5, "w": 10.0, "l": 0.13, "ng": 10},   # xm_a1..5 and xm_b1..5, sg13_lv_pmos
+    "m": {"count": 5, "w": 11.25, "l": 0.13, "ng": 10},  # xm_a1..5 and xm_b1..5, sg13_lv_pmos
     "c": {"w": 14.1, "l": 14.1},                          # xc_a, xc_b
     "r": {"w": 0.5, "l": 3.85},                           # xr_a, xr_b, xr_well
 }
@@ -20,8 +20,8 @@ DEVICES = {
 GROUP_A = 1.0                # x of group a's active
 GROUP_B = 7.1                # x of group b's active
 ROW_0 = 2.0                  # y of the first row
-ROW_PITCH = 2.2
-RESISTOR_Y = 13.5            # lower end of the bias resistors
+ROW_PITCH = 2.35            # finger, gate bar and the next row's diffusion straps at Metal1 spacing
+RESISTOR_Y = 13.85           # lower end of the bias resistors
 COUPLING_A = (0.6, 19.0)     # lower left of coupling a, above the resistors
 COUPLING_B = (18.0, 21.9)    # lower left of coupling b, over the core's cluster
 PINS = (15.6, 16.6)          # x of the VTUNE and VGV pins, between the couplings
@@ -31,6 +31,7 @@ FINGER_PITCH = 0.51
 FINGERS = DEVICES["m"]["ng"]
 STRIPES = [0.07 + k * FINGER_PITCH for k in range(FINGERS + 1)]
 GATES = [0.34 + k * FINGER_PITCH for k in range(FINGERS)]
+FINGER_W = DEVICES["m"]["w"] / FINGERS
 
 OUT = "build/snapquad_var.gds"
 
@@ -56,22 +57,23 @@ print("snapquad_var: drawing the cell groups")
 for y in rows:
     for x, side in ((GROUP_A, "a"), (GROUP_B, "b")):
         place(cell, mos, db.DTrans(db.DVector(x, y)))
-        poly_bar = box(x + GATES[0], y + 1.1, x + GATES[-1] + 0.13, y + 1.5)
+        top = y + FINGER_W
+        poly_bar = box(x + GATES[0], top + 0.1, x + GATES[-1] + 0.13, top + 0.5)
         shape(cell, POLY, poly_bar)
-        array(cell, CONT, box(poly_bar.left + 0.07, y + 1.24, poly_bar.right - 0.07, y + 1.4), 0.16, 0.18)
+        array(cell, CONT, box(poly_bar.left + 0.07, top + 0.24, poly_bar.right - 0.07, top + 0.4), 0.16, 0.18)
         for stripe in STRIPES:
             rect(cell, 1, box(x + stripe, y - 0.55, x + stripe + 0.16, y))
         if side == "a":
-            rect(cell, 1, box(gate_a[0], y + 1.19, x + GATES[-1] + 0.13, y + 1.45))
+            rect(cell, 1, box(gate_a[0], top + 0.19, x + GATES[-1] + 0.13, top + 0.45))
             rect(cell, 1, box(x + STRIPES[0], y - 0.55, well[1], y - 0.3))
         else:
-            rect(cell, 1, box(x + GATES[0], y + 1.19, gate_b[1], y + 1.45))
+            rect(cell, 1, box(x + GATES[0], top + 0.19, gate_b[1], top + 0.45))
             rect(cell, 1, box(well[0], y - 0.55, x + STRIPES[-1] + 0.16, y - 0.3))
 
 # draw the verticals
-rect(cell, 1, box(gate_a[0], rows[0] + 1.19, gate_a[1], RESISTOR_Y - 0.13))
+rect(cell, 1, box(gate_a[0], rows[0] + FINGER_W + 0.19, gate_a[1], RESISTOR_Y - 0.13))
 rect(cell, 1, box(well[0], 1.0, well[1], RESISTOR_Y - 0.13))
-rect(cell, 1, box(gate_b[0], rows[0] + 1.19, gate_b[1], RESISTOR_Y - 0.13))
+rect(cell, 1, box(gate_b[0], rows[0] + FINGER_W + 0.19, gate_b[1], RESISTOR_Y - 0.13))
 
 # Well tap
 # One strip under the first row, with the well drawn once over both groups.
@@ -79,7 +81,7 @@ tap_left, tap_right = GROUP_A, GROUP_B + width
 tap = pcell(layout, "ntap1", w=1.0, l=tap_right - tap_left)
 place(cell, tap, db.DTrans(1, False, tap_right, 0.3))
 rect(cell, 1, box(GROUP_A + STRIPES[0], 1.0, GROUP_B + STRIPES[-1] + 0.16, rows[0] - 0.3))
-shape(cell, NWELL, box(GROUP_A - 0.31, 0.06, GROUP_B + width + 0.31, top_row + 1.31))
+shape(cell, NWELL, box(GROUP_A - 0.31, 0.06, GROUP_B + width + 0.31, top_row + FINGER_W + 0.31))
 
 # Bias resistors
 # Each stands on the vertical that it biases. VGV ties the two gate resistors on Metal2 above
