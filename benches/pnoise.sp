@@ -1,7 +1,7 @@
 snapquad pnoise bench
 .include spice/snapquad.spice
 
-.param vtune_set=1.1 en_level={vdd}
+.param vtune_set=1.1 en_level={vdd} kick=0.8m
 
 * supply, 0.2 ohm source
 vsupply vsup 0 {vdd}
@@ -29,16 +29,60 @@ rl_h out_hp out_hn 100
 * differential test current across the I tank, zero in DC and transient
 itest b_ip b_in dc 0 ac 1
 
-* quadrature kick for the amplitude run
-ikick_ip 0 b_ip pwl(0 0 20p 0 21p 0.8m 22p 0)
-ikick_in b_in 0 pwl(0 0 20p 0 21p 0.8m 22p 0)
-ikick_qp 0 b_qp pwl(0 0 23p 0 24p 0.8m 25p 0)
-ikick_qn b_qn 0 pwl(0 0 23p 0 24p 0.8m 25p 0)
+* quadrature kick, 0.8 mA for the amplitude run and 30 mA for the VTUNE search runs
+ikick_ip 0 b_ip pwl(0 0 20p 0 21p {kick} 22p 0)
+ikick_in b_in 0 pwl(0 0 20p 0 21p {kick} 22p 0)
+ikick_qp 0 b_qp pwl(0 0 23p 0 24p {kick} 25p 0)
+ikick_qn b_qn 0 pwl(0 0 23p 0 24p {kick} 25p 0)
 
 .options method=gear reltol=1e-4
 
 .control
+* search VTUNE for an 80 GHz carrier, two short runs and a secant step, clamped to 0.5 to 1.7 V
+let vtune_try = vector(2)
+let f_try = vector(2)
+let vtune_try[0] = 1.1
+let step = 0
+while step < 2
+  if step = 1
+    if f_try[0] > 80e9
+      let vtune_try[1] = 1.4
+    else
+      let vtune_try[1] = 0.8
+    end
+  end
+  let v_now = vtune_try[step]
+  alterparam vtune_set = $&v_now
+  alterparam kick = 30m
+  reset
+  tran 0.2p 0.7n 0 0.2p
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when v(out_ip)=0 rise=20
+  meas tran t_last when v(out_ip)=0 rise=44
+  if t_last > t_first
+    let f_try[step] = 24 / (t_last - t_first)
+  else
+    echo "pnoise: error: the VTUNE search run at $&v_now V does not oscillate"
+    quit 1
+  end
+  destroy tran1
+  let step = step + 1
+end
+let slope = (f_try[1] - f_try[0]) / (vtune_try[1] - vtune_try[0])
+let vtune_found = vtune_try[1] + (80e9 - f_try[1]) / slope
+if vtune_found < 0.5
+  let vtune_found = 0.5
+end
+if vtune_found > 1.7
+  let vtune_found = 1.7
+end
+echo "vtune_v = $&vtune_found"
+
 * measure carrier and amplitude from a kicked run
+alterparam vtune_set = $&vtune_found
+alterparam kick = 0.8m
+reset
 tran 0.2p 1.5n 0 0.2p
 rusage time
 let tank = v(b_ip) - v(b_in)
@@ -48,18 +92,22 @@ let f0_hz = 20 / (tank_last - tank_first)
 meas tran tank_pp pp tank from=1.1n to=1.5n
 let amp_tank = tank_pp / 2
 print f0_hz amp_tank
+let f_noise_lo = f0_hz - 1e9
+let f_noise_hi = f0_hz + 1e9
 
 * noise current at the tank with the core running, at the carrier
-noise v(b_ip, b_in) itest lin 3 79G 81G
+noise v(b_ip, b_in) itest lin 3 $&f_noise_lo $&f_noise_hi
 rusage time
 setplot noise1
 let inoise_tank = inoise_spectrum[1] * inoise_spectrum[1]
 print inoise_tank
 
 * find the loaded tank with the core idle
+* Sweep 60 to 140 GHz, because the idle tank resonates 12 to 18 GHz above the running carrier
+* with a Q near 3.4, and its half-power points fall between 78 and 117 GHz at every corner.
 alterparam en_level = 0
 reset
-ac lin 401 50G 110G
+ac lin 401 60G 140G
 rusage time
 let zmag = abs(v(b_ip) - v(b_in))
 let rp_tank = vecmax(zmag)
