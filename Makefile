@@ -75,9 +75,15 @@ model:
 	@echo "make model: the SystemVerilog model is not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# datasheet tables and curves from one run folder
+RUN ?= build/signoff/snapquad
+
+datasheet: $(PYDEPS)/matplotlib/__init__.py
+	PYTHONPATH=$(PYDEPS) $(PYTHON) doc/datasheet.py $(RUN)
+
+$(PYDEPS)/matplotlib/__init__.py:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location \
+	    --target $(PYDEPS) "matplotlib==3.10.3"
 
 clean:
 	rm -rf build/sim build/signoff build/extracted build/snapquad_core.gds build/snapquad_var.gds
