@@ -4,8 +4,8 @@
 * 0.4 V starts the tanks near full swing. The recorded run has neither.
 .param vtune_set=1.1 en_idle=0 kick=0
 * Noise current at each tank node, as a 0.5 ps sample-and-hold Gaussian: sigma = sqrt(S / (2 ts)).
-* S = 4.4e-22 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical.
-.param noise_step=0.5p noise_sigma=21u
+* S = 5.0e-22 A2/Hz is inoise_tank, the pnoise bench's .noise figure at typical with the carrier at 80 GHz.
+.param noise_step=0.5p noise_sigma=22.4u
 
 * supply, 0.2 ohm source
 vsupply vsup 0 {vdd}
