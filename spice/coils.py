@@ -18,8 +18,8 @@ from pathlib import Path
 MU0_4PI = 1e-7                       # H/m
 
 # planned geometry, um
-WIDTH = 4.0                          # TopMetal2 line width
-SPACE = 2.0                          # turn-to-turn gap
+WIDTH = 2.0                          # TopMetal2 line width, the rule minimum: narrower lines couple the halves more
+SPACE = 2.0                          # turn-to-turn gap, the rule minimum
 THICKNESS = 3.0                      # TopMetal2
 PORT_GAP = 6.0                       # opening at the ports and the crossover
 CORE_SPAN = 60.0                     # drawn core between the two coils' port sides
