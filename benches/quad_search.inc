@@ -2,8 +2,8 @@
 .control
 * search VTUNE, two short runs and a secant step, clamped to 0.5 to 1.7 V
 * The search runs start with EN high, and the recorded run, which starts with EN low, reads
-* 0.7 to 1.4 GHz above them at the same VTUNE, so the search aims 0.8 GHz low.
-let f_aim = 79.2e9
+* 0.9 to 1.5 GHz above them at the same VTUNE, so the search aims 1.1 GHz low.
+let f_aim = 78.9e9
 let vtune_try = vector(2)
 let f_try = vector(2)
 let vtune_try[0] = 1.1

@@ -306,7 +306,9 @@ typical read 81.37 GHz at the VTUNE where the search runs read 80.0 GHz
 (``--out build/sim/qs_tt``). The feeds are now 2 kohm (0.8 ns), at a cost of 0.25 mS of core
 conductance. The recorded run still reads 0.7 to 1.4 GHz above the search runs at the same
 VTUNE (81.0 GHz at typical with the search aimed at 79.6 GHz, ``--out build/sim/m1_quad``), so
-the search aims at 79.2 GHz.
+the search aimed at 79.2 GHz. With the 11.25 um ring cells and the 0.61 coil coupling the
+recorded run read 80.74 GHz at typical, 80.25 GHz at slow and 80.07 GHz at fast
+(``build/sim/v6_tf`` and a scratch run at slow), and the search now aims at 78.9 GHz.
 
 160 GHz output with the centre-tapped coils
 -------------------------------------------
@@ -713,3 +715,127 @@ needs a VBP that holds its park against the ring's recovery current (a driver we
 383 ohm during the turn-off, or a feed of the ring gates that recovers faster), and a VBN step
 whose rising edge adds no charge. The 160 GHz pair's 1 kohm base feed sets a floor near 0.5 ns
 at slow for any discharge that starts after VBP has parked.
+
+Ring cell width and the band
+----------------------------
+
+With 10 um ring cells the fast corner at 0 C stopped at 80.11 GHz (the CI run of commit 9b22619).
+Scratch copies of the tree with wider cells, run with ``signoff sim signoff/snapquad.toml tune``
+at the two corners that bound the band, read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell width
+     - Fast, 0 C, low end
+     - Slow, 85 C, high end
+   * - 10 um
+     - 80.11 GHz
+     - 82.7 GHz
+   * - 11 um
+     - 78.99 GHz
+     - 81.53 GHz
+   * - 11.25 um
+     - 78.72 GHz
+     - 81.25 GHz
+   * - 12 um
+     - 77.95 GHz
+     - 80.46 GHz
+
+The cells are now 11.25 um wide (``build/sim/t1125_fast0`` and ``t1125_slow85``), which leaves
+about 0.25 GHz at both ends. The wider ring also lowers the VTUNE at which every corner runs,
+and the slow corner then gains swing. With 12 um cells the slow quad run (nominal devices)
+found 1.19 V in place of 1.44 V, the outputs grew from 24.3 to 26.1 mV, the 160 GHz output from
+-15.5 to -13.8 dBm and start-up fell from 1.66 to 1.15 ns. With 11.25 um cells the same run
+reads -13.9 dBm and 1.17 ns at 1.28 V. The element's loss is therefore higher at the top of
+the VTUNE range, where the cells are deepest in depletion.
+
+The element's layout takes its finger width from the device table, and its rows are 2.35 um
+apart so that each gate strap clears the next row's diffusion straps at the Metal1 spacing. The
+bias resistors moved up by 0.35 um to keep their pSD clear of the last row. The core's
+configuration passes with the redrawn element (``signoff run signoff/snapquad_core.toml``).
+
+Coil line width and the 160 GHz output
+--------------------------------------
+
+A scratch run at slow with the pair coupling of the tank coils raised from 0.53 to 0.65 (each
+half still 50 pH in the quadrature mode) read -12.9 dBm of 160 GHz output on sample 7, against
+-15.7 dBm. The second harmonics of a pair's halves are in phase, so they see the pair's common
+mode inductance, which falls from 15.3 to 12.1 pH when the coupling rises to 0.61. The coil
+script gives 0.61 with TopMetal2 lines and gaps of 2 um, the rule minimum, in place of 4 um
+lines. With the 11.25 um ring cells and these coils, scratch runs at slow read -11.9 dBm with
+nominal devices and -12.6 and -12.1 dBm on samples 5 and 7, against -13.9 dBm with the old
+coils. The phase error of the two samples did not move beyond 0.2 degrees. The pi model keeps
+the specification's Q of 12, so it does not show that a 2 um line has about twice the metal
+loss of a 4 um line.
+
+Phase error at slow under mismatch
+----------------------------------
+
+The CI run of commit 9b22619 read 3.50 degrees at slow on sample 7 against 3.0, and 0.71 to
+2.29 degrees elsewhere. A rerun of the slow samples (``signoff sim signoff/snapquad.toml quad
+--corner slow --samples 10 --out build/sim/mc_slow``) gave the same figures, and the phasors of
+its raw files split the error in two. The tank nodes are within 0.73 to 2.16 degrees of
+quadrature, while the four outputs carry an even-mode component of 2.3 to 2.8% of their
+amplitude, against 0.66% at the tanks. A common component added to four outputs in quadrature
+turns I+ and I- opposite ways and Q+ and Q- opposite ways, which is the pattern of every
+sample (sample 5: +0.99, +0.79, -1.04 and -0.74 degrees from each buffer's own input).
+
+The buffers' own mismatch does not cause it. An AC run of one efbuf at slow with each device
+moved by its one-sigma draw (HBT area 10%, rppd sheet 1.5%, cap_cmim 1% over the square root of
+its area) gives about 0.18 degrees in all, mostly from the 280 ohm shunt (0.15 degrees).
+Sample 5 rerun with the efbuf devices held at their nominal values
+(scratch, ``mm_ok=0`` on the efbuf alone, which leaves the core's draws in place) gave the same
+outputs within 0.1 degree. The common component comes in through VBN. With mismatch the four
+core tails' collector-base currents no longer cancel on VBN, which carries 1.59 mV at 80 GHz on
+sample 5 against 0.06 mV with nominal devices (1.73 mV with the 11.25 um cells and 0.61 coupling), and every efbuf tail turns that ripple into
+output current.
+
+.. list-table:: Attempts on sample 5 and sample 7 at slow (scratch copies of the sample decks)
+   :header-rows: 1
+
+   * - Change
+     - Sample 5
+     - Sample 7
+     - Note
+   * - None (10 um ring cells, 0.53 coupling)
+     - 2.51 deg
+     - 3.50 deg
+     - VTUNE 1.46 and 1.45 V
+   * - Ring cells 12 um, so every corner runs at a larger ring
+     - 2.64 deg
+     - 3.69 deg
+     - VTUNE 1.21 and 1.19 V; the lock was not the limit
+   * - Pair coupling 0.65
+     - not run
+     - 3.43 deg
+     - the within-pair lock was not the limit
+   * - 11.25 um cells, 0.61 coupling and 200 fF from VBN to VEE
+     - 1.84 deg (2.60 without the capacitor)
+     - 3.17 deg (3.66 without)
+     - VBN ripple 1.73 to 1.06 mV; t_bias 0.296 ns at slow against 0.3
+
+The capacitor cut the output's even-mode component to 1.75% but took the bias settling to the
+edge of its row, so it was not kept, and the row stays open. The next attempt must keep the
+ripple out of the efbuf tails without adding charge to VBN at EN rising, for example a bias
+line for the four buffers of its own, or fewer and denser core tail units with less
+collector-base capacitance on VBN.
+
+A run with one device class drawn at a time (``mm_ok=0`` on every other class, sample 7) read
+2.02 degrees for the core HBTs, 0.56 for the core tails, 0.34 for the efbuf, 0.26 for the ring
+and under 0.1 for the bias block, the 160 GHz buffer and the core's resistors and capacitors.
+These do not add up to the sample's own 3.50 degrees, so they are read as sizes only.
+
+160 GHz cascode over 1.5 V in the cold
+--------------------------------------
+
+The tune bench at fast and 0 C read 1.517 V of collector-emitter voltage with the 11.25 um ring
+cells and 1.645 V once the coils were narrowed (``build/sim/t1125_fast0`` and
+``build/sim/v6_fast0``, both at VTUNE 0.5 V). A scratch rerun of that point that wrote every
+node puts the peak on the 160 GHz buffer's cascodes, from 0.14 ns on, once the oscillation has
+reached full swing. The core's own devices read 1.32 V at most. The cascode bases sit at a fixed
+0.23 V below VCC, so in the cold the cascode emitters sit a larger Vbe lower, about 0.15 V lower
+at 0 C than at 85 C, while the transformer's swing at the collectors grows with the 160 GHz
+output. The quad run at fast and 85 C is not affected (1.474 V before and after the coil
+change). The cascode bases need to follow the cascodes' Vbe over temperature, which the fixed
+divider between VCAS and VBH cannot do, and the row stays open until they do.
