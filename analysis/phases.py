@@ -497,23 +497,31 @@ def measure_quad(path):
 # tune
 
 
+def sustained_window(run, outs, n):
+    """Crossings of the four outputs and the window of the last n periods of OUT_IP,
+    whose amplitude must hold against the n periods before it."""
+    t = run.t
+    cross = [Crossings(t, x) for x in outs]
+    r = window_end_crossings(run, cross[0], t[-1], 2 * n)
+    w0, wm, w1 = float(r[0]), float(r[n]), float(r[-1])
+    check_crossings(run, LABELS, cross, wm, w1, n)
+    before = abs(phasors(t, outs[0], w0, wm, n)[1])
+    last = abs(phasors(t, outs[0], wm, w1, n)[1])
+    if not last >= ENVELOPE_MIN_RATIO * before:
+        raise MeasureError(f"{run.path}: oscillation not sustained: OUT_IP amplitude of the "
+                           f"last {n} periods is {last / before:.4f} of the {n} before "
+                           f"(at least {ENVELOPE_MIN_RATIO} needed)")
+    return cross, w0, wm, w1
+
+
 def measure_tune_point(path):
     run = Run(path)
     t = run.t
     outs = [run.vec(n) for n in OUTPUTS]
     vtune = run.vec("v(vtune)")
     n = TUNE_PERIODS
-    cross = [Crossings(t, x) for x in outs]
-    r = window_end_crossings(run, cross[0], t[-1], 2 * n)
-    w0, wm, w1 = float(r[0]), float(r[n]), float(r[-1])
+    cross, w0, wm, w1 = sustained_window(run, outs, n)
     period = (w1 - wm) / n
-    check_crossings(run, LABELS, cross, wm, w1, n)
-    before = abs(phasors(t, outs[0], w0, wm, n)[1])
-    last = abs(phasors(t, outs[0], wm, w1, n)[1])
-    if not last >= ENVELOPE_MIN_RATIO * before:
-        raise MeasureError(f"{path}: oscillation not sustained: OUT_IP amplitude of the "
-                           f"last {n} periods is {last / before:.4f} of the {n} before "
-                           f"(at least {ENVELOPE_MIN_RATIO} needed)")
     # VTUNE is the point's mean over the last 2n periods; ripple is noted.
     v = time_mean(t, vtune, w0, w1)
     ripple = np.ptp(vtune[(t >= w0) & (t <= w1)])
@@ -605,18 +613,9 @@ def measure_lo_point(path, periods=QUAD_PERIODS):
     tank = run.vec(TANKS[0])
     vtune = run.vec("v(vtune)")
     n = periods
-    cross = [Crossings(t, x) for x in outs]
-    r = window_end_crossings(run, cross[0], t[-1], 2 * n)
-    w0, wm, w1 = float(r[0]), float(r[n]), float(r[-1])
+    cross, w0, wm, w1 = sustained_window(run, outs, n)
     period = (w1 - wm) / n
-    check_crossings(run, LABELS, cross, wm, w1, n)
-
-    before = abs(phasors(t, outs[0], w0, wm, n)[1])
     x1 = [phasors(t, x, wm, w1, n)[1] for x in outs]
-    if not abs(x1[0]) >= ENVELOPE_MIN_RATIO * before:
-        raise MeasureError(f"{path}: oscillation not sustained: OUT_IP amplitude of the "
-                           f"last {n} periods is {abs(x1[0]) / before:.4f} of the {n} before "
-                           f"(at least {ENVELOPE_MIN_RATIO} needed)")
 
     fig = {"vtune_v": time_mean(t, vtune, wm, w1), "f_ghz": 1e-9 / period}
     for k, label in enumerate(LABELS):
