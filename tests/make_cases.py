@@ -368,17 +368,20 @@ def cases():
     return out
 
 
-def main(argv):
-    outdir = argv[0] if argv else os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+def write_cases(blobs, outdir, script):
     os.makedirs(outdir, exist_ok=True)
-    blobs = cases()
     for name, blob in sorted(blobs.items()):
         with open(os.path.join(outdir, name), "wb") as f:
             f.write(blob)
     total = sum(len(b) for b in blobs.values())
-    print(f"make_cases.py: wrote {len(blobs)} files, {total / 1024:.0f} kB, to {outdir}",
+    print(f"{script}: wrote {len(blobs)} files, {total / 1024:.0f} kB, to {outdir}",
           file=sys.stderr)
     return 0
+
+
+def main(argv):
+    outdir = argv[0] if argv else os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    return write_cases(cases(), outdir, "make_cases.py")
 
 
 if __name__ == "__main__":

@@ -120,15 +120,7 @@ def cases():
 def main(argv):
     outdir = argv[0] if argv else os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                "cases", "model")
-    os.makedirs(outdir, exist_ok=True)
-    blobs = cases()
-    for name, blob in sorted(blobs.items()):
-        with open(os.path.join(outdir, name), "wb") as f:
-            f.write(blob)
-    total = sum(len(b) for b in blobs.values())
-    print(f"make_model_cases.py: wrote {len(blobs)} files, {total / 1024:.0f} kB, to {outdir}",
-          file=sys.stderr)
-    return 0
+    return mc.write_cases(cases(), outdir, "make_model_cases.py")
 
 
 if __name__ == "__main__":
