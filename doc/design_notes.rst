@@ -713,3 +713,59 @@ needs a VBP that holds its park against the ring's recovery current (a driver we
 383 ohm during the turn-off, or a feed of the ring gates that recovers faster), and a VBN step
 whose rising edge adds no charge. The 160 GHz pair's 1 kohm base feed sets a floor near 0.5 ns
 at slow for any discharge that starts after VBP has parked.
+
+160 GHz cascodes over 1.5 V at fast and 0 C
+--------------------------------------------
+
+The tune bench went over the 1.5 V collector-emitter row at fast and 0 C with the 11.25 um ring
+cells. A scratch copy of its deck at that corner that writes every saved node
+(``build/scratch/vce_fast0``) places the peak on the 160 GHz buffer's cascodes, not in the core.
+They read 1.514, 1.517, 1.511, 1.424 and 1.421 V at VTUNE 0.5, 0.8, 1.1, 1.4 and 1.7 V, each
+0.13 to 0.14 ns into the run, as the oscillation first reaches full swing and the 160 GHz swing
+at the transformer overshoots. In steady oscillation they read 1.465 to 1.470 V. The core
+transistors reach 1.11 V and the core tails 1.30 V in the same runs.
+
+A cascode's collector-emitter voltage is VCC less its base, plus its Vbe, plus the 160 GHz
+swing at its collector. The base divider hung from VBH at VCC - 0.58 V, which put the bases
+0.233 V below VCC at fast. The cascode Vbe is 57 mV higher at 0 C than at 85 C, so the DC
+level was 1.158 V at fast and 0 C against 1.101 V at fast and 85 C. The swing added 0.31 V in
+steady oscillation and 0.36 V in the overshoot. VBH comes from a resistive divider and follows
+only two thirds of a change of VCC, so the bases sit furthest below VCC at fast.
+
+The VBH top resistor was cut from 2.41 to 1.56 kohm. VBH now sits at VCC - 0.48 V and the
+cascode bases 0.193 V below VCC at fast, which lowers the cascodes' DC level to 1.120 V at fast
+and 0 C (scratch operating points in ``build/scratch/op``). The pair below the cascodes gains
+the same 40 mV of collector-emitter voltage, 1.25 V in DC at fast and 0 C and 1.32 V at fast
+and 85 C, and its base-collector voltage at slow falls by as much. VBP is unchanged, so the
+core tails' base-collector voltage at slow is unchanged too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Reads
+   * - ``signoff sim signoff/snapquad.toml tune --corner fast --at temp=0 --out build/sim/vbh048_tune_fast0``
+     - vce_peak_v, f_lo_ghz, f_hi_ghz, vox_peak_v
+     - 1.480 V, 78.72 GHz, 87.74 GHz, 0.975 V, no sign change of the tuning slope
+   * - ``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0 --out build/sim/vbh048_quad_tsf``
+     - vce_peak_v at tt, slow and fast
+     - 1.387, 1.313 and 1.474 V
+   * - same
+     - vbc_fwd_peak_v at tt, slow and fast
+     - 0.321, 0.359 and 0.291 V
+   * - same
+     - f_ghz, t_bias_ns and t_settle_ns at slow, power_mw at tt
+     - 80.25 GHz, 0.251 ns, 1.18 ns, 166.1 mW
+   * - same
+     - p160_dbm at tt, slow and fast
+     - -10.08, -13.91 and -8.47 dBm
+   * - ``signoff sim signoff/snapquad.toml quad --corner slow --samples 10 --out build/sim/vbh048_quad_slow_mc``
+     - vbc_fwd_peak_v, vce_peak_v, t_bias_ns and t_settle_ns over ten seeds at slow
+     - 0.349 to 0.371 V, 1.314 to 1.329 V, 0.245 to 0.257 ns, 1.04 to 1.23 ns
+   * - same
+     - p160_dbm over ten seeds at slow
+     - -14.62 to -12.82 dBm, four seeds under -14 dBm
+
+The tune bench was run at fast and 0 C only. The other corners and temperatures of the tune
+rows were not run with this change.
