@@ -769,3 +769,131 @@ core tails' base-collector voltage at slow is unchanged too.
 
 The tune bench was run at fast and 0 C only. The other corners and temperatures of the tune
 rows were not run with this change.
+
+VGV with a temperature slope
+----------------------------
+
+The tank gains capacitance as it warms and the ring's cells reach inversion at a lower gate
+voltage, so the band sits lowest at slow and 85 C and highest at fast and 0 C. VGV is now a
+PTAT current into a resistor. An npn13G2 of Nx=8 on the reference's base, with 7 kohm to the
+reference's emitter, carries about 22 uA at 27 C, and an sg13_hv PMOS mirror sources that
+current into 37 kohm. VGV rises with temperature, which keeps the cells further from inversion
+in the heat and closer to it in the cold. Because the PMOS mirror sets the current, VGV does
+not follow VCC. The extra current into the reference's emitter is taken out of its resistor
+(585 to 560 ohm), which keeps VBN within 3 mV of its earlier value at every corner. Scratch
+operating points of the whole circuit at each corner's own supply (``build/scratch/op``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VGV at 0 C
+     - VGV at 27 C
+     - VGV at 85 C
+   * - tt
+     - 0.741 V
+     - 0.801 V
+     - 0.929 V
+   * - slow
+     - 0.771 V
+     - 0.830 V
+     - 0.959 V
+   * - fast
+     - 0.711 V
+     - 0.770 V
+     - 0.897 V
+
+The slope is 2.2 mV/K at tt, and VGV moves 4 mV per volt of VCC at tt, against 67 mV per volt
+for the earlier bandgap tap, which read 0.880 to 0.885 V at every corner and temperature. VGV
+is lower at fast and higher at slow because the PTAT current follows the HBT corner, which
+moves both bands the way the margins need.
+
+Scratch copies of the tune deck with an ideal source adding 30 mV to VGV
+(``build/scratch/vgv/fast0_p30`` and ``slow85_p30``) gave the sensitivity of each band end.
+The low end at fast and 0 C (VTUNE 1.7 V) moves 0.015 GHz per 10 mV of VGV and flattens as the
+cells go deeper into inversion. The high end at slow and 85 C (VTUNE 0.5 V) moves 0.038 GHz per
+10 mV. With the PTAT VGV the tune bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - VGV
+     - f_lo_ghz
+     - f_hi_ghz
+     - vox_peak_v
+     - Sign changes
+   * - fast, 0 C, earlier VGV (``build/sim/vbh048_tune_fast0``)
+     - 0.880 V
+     - 78.72
+     - 87.74
+     - 0.975 V
+     - 0
+   * - fast, 0 C (``build/sim/vgvptat_tune_fast0``)
+     - 0.711 V
+     - 78.57
+     - 86.95
+     - 1.165 V
+     - 0
+   * - slow, 85 C, earlier VGV plus 30 mV (``build/scratch/vgv/slow85_p30``, VTUNE 0.5 V only)
+     - 0.910 V
+     -
+     - 81.36
+     - 0.536 V
+     -
+   * - slow, 85 C (``build/sim/vgvptat_tune_slow85``)
+     - 0.959 V
+     - 73.73
+     - 81.55
+     - 0.822 V
+     - 0
+
+The whole-circuit run with the PTAT VGV (``signoff sim signoff/snapquad.toml quad --corner
+tt,slow,fast --samples 0 --out build/sim/vgvptat_quad_tsf``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_ghz
+     - 80.64
+     - 80.11
+     - 80.52
+   * - vce_peak_v
+     - 1.387
+     - 1.313
+     - 1.474
+   * - vbc_fwd_peak_v
+     - 0.323
+     - 0.359
+     - 0.296
+   * - vox_peak_v
+     - 0.570
+     - 0.550
+     - 0.602
+   * - voxhv_peak_v
+     - 2.817
+     - 2.706
+     - 2.959
+   * - t_bias_ns and t_settle_ns
+     - 0.236 and 1.08
+     - 0.252 and 1.23
+     - 0.263 and 0.84
+   * - power_mw
+     - 165.5
+     - 152.9
+     - 179.1
+   * - p160_dbm
+     - -10.17
+     - -14.16
+     - -8.31
+
+The margins are now 0.43 GHz at fast and 0 C and 0.55 GHz at slow and 85 C, against about
+0.25 GHz each before. By the measured sensitivities a 36 kohm resistor would even them near
+0.45 GHz, but that value was not run. The same slow run reads 0.391 V of base-collector forward
+voltage. The tune bench was not run at slow and 85 C without the PTAT VGV, so whether that
+figure moved is not known. The tune bench was run at fast and 0 C and at slow and 85 C only,
+and the mismatch run at slow was made before this change, which moves every later mismatch draw.

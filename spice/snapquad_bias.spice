@@ -5,7 +5,7 @@
 * mirror reference, always on
 xr_ref_collector iref ref_collector vee rppd w=1.0e-6 l=4.76e-6 b=0 ; 1.3k, drops 0.65 V of IREF so the reference sits at Vce 1.0 V
 xq_ref ref_collector ref_base ref_emitter vee npn13G2 Nx=1 ; the unit that every tail copies
-xr_ref_emitter ref_emitter vee vee rppd w=1.0e-6 l=2.0e-6 b=0 ; 585, 600 less the 2% share of the PTAT current that also returns here
+xr_ref_emitter ref_emitter vee vee rppd w=1.0e-6 l=1.9e-6 b=0 ; 560, 600 less the 6% share of the two PTAT currents that also return here
 xq_ref_follower ref_follower_collector iref ref_base vee npn13G2 Nx=1 ; beta helper of the reference, same density as the VBN helper
 xr_ref_follower_collector vcc ref_follower_collector vee rppd w=1.0e-6 l=11.34e-6 b=0 ; 3k, 0.45 V drop keeps the helper under Vce 1.2 V
 xr_ref_bleed ref_base vee vee rppd w=0.5e-6 l=14.52e-6 b=0 ; 7.6k, 150 uA through the helper
@@ -89,9 +89,9 @@ xn_vbh_switch vbh_diode vbh_gate vee vee sg13_hv_nmos w=10u l=0.45u ng=2 ; on wi
 xr_vbh_bleed vbh_diode vee vee rppd w=0.5e-6 l=95.9e-6 b=0 ; 50k, keeps 25 uA in the diode with EN high
 xc_vbh vbh vee cap_cmim w=5.8e-6 l=5.8e-6 ; 50 fF, small so that VBH is back within 0.3 ns of EN rising
 
-* bandgap for VGV and the VBP reference
+* bandgap for the VBP reference
 * The PTAT current is the Vbe difference between the reference (0.5 mA, Nx=1)
-* and a Nx=8 device at 10 uA, so VGV holds within 1% at every corner.
+* and a Nx=8 device at 10 uA, which keeps the bandgap node flat over temperature.
 xr_bandgap vcc bandgap vee rppd w=0.5e-6 l=28.92e-6 b=0 ; 15k
 xq_bandgap bandgap bandgap_base bandgap_emitter vee npn13G2 Nx=1 ; shunt, Vce 1.2 V
 xr_bandgap_emitter bandgap_emitter vee vee rppd w=1.0e-6 l=3.6e-6 b=0 ; 1k, lifts the base so the PTAT device stays out of saturation
@@ -99,8 +99,17 @@ xr_bandgap_base bandgap bandgap_base vee rppd w=0.5e-6 l=71.74e-6 b=0 ; 37k, set
 xq_ptat bandgap_base ref_base ptat_emitter vee npn13G2 Nx=8 ; 400 times lower density than the reference
 xr_ptat ptat_emitter ref_emitter vee rppd w=0.5e-6 l=29.89e-6 b=0 ; 15.5k, 10 uA
 xr_vbp_ref_top bandgap vbp_ref vee rppd w=0.5e-6 l=16.08e-6 b=0 ; 8.4k, VBP reference at 1.05 V
-xr_vgv_top vbp_ref vgv vee rppd w=0.5e-6 l=13.65e-6 b=0 ; 7.2k
-xr_vgv_foot vgv vee vee rppd w=0.5e-6 l=77.96e-6 b=0 ; 40.2k, VGV 0.89 V, centred between flat band at VTUNE 0.5 V and the oxide limit at 1.7 V
+xr_vbp_ref_foot vbp_ref vee vee rppd w=0.5e-6 l=91.8e-6 b=0 ; 47.4k
+
+* VGV, PTAT
+* VGV is a PTAT current into a resistor, so it rises about 2.2 mV/K. That holds the ring's cells
+* further from inversion in the heat and closer in the cold, which narrows the band's spread
+* over temperature. A PMOS mirror sources the current, so VGV does not follow VCC.
+xq_vgv_ptat vgv_mirror ref_base vgv_ptat_emitter vee npn13G2 Nx=8 ; 22 uA at 27 C, 180 times lower density than the reference
+xr_vgv_ptat vgv_ptat_emitter ref_emitter vee rppd w=0.5e-6 l=13.4e-6 b=0 ; 7k
+xm_vgv_diode vgv_mirror vgv_mirror vcc vcc sg13_hv_pmos w=20u l=2u ng=1 ; long channel for the mirror's output resistance
+xm_vgv_source vgv vgv_mirror vcc vcc sg13_hv_pmos w=20u l=2u ng=1
+xr_vgv vgv vee vee rppd w=0.5e-6 l=71.65e-6 b=0 ; 37k, 5.3 times the emitter resistor gives VGV 0.8 V at 27 C
 xc_vgv vgv vee cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, holds VGV against the varactor gate feedthrough
 
 .ends snapquad_bias
