@@ -777,7 +777,7 @@ The tank gains capacitance as it warms and the ring's cells reach inversion at a
 voltage, so the band sits lowest at slow and 85 C and highest at fast and 0 C. VGV is now a
 PTAT current into a resistor. An npn13G2 of Nx=8 on the reference's base, with 7 kohm to the
 reference's emitter, carries about 22 uA at 27 C, and an sg13_hv PMOS mirror sources that
-current into 37 kohm. VGV rises with temperature, which keeps the cells further from inversion
+current into 36 kohm. VGV rises with temperature, which keeps the cells further from inversion
 in the heat and closer to it in the cold. Because the PMOS mirror sets the current, VGV does
 not follow VCC. The extra current into the reference's emitter is taken out of its resistor
 (585 to 560 ohm), which keeps VBN within 3 mV of its earlier value at every corner. Scratch
@@ -791,17 +791,17 @@ operating points of the whole circuit at each corner's own supply (``build/scrat
      - VGV at 27 C
      - VGV at 85 C
    * - tt
-     - 0.741 V
-     - 0.801 V
-     - 0.929 V
+     - 0.723 V
+     - 0.781 V
+     - 0.906 V
    * - slow
-     - 0.771 V
-     - 0.830 V
-     - 0.959 V
+     - 0.752 V
+     - 0.810 V
+     - 0.935 V
    * - fast
-     - 0.711 V
-     - 0.770 V
-     - 0.897 V
+     - 0.693 V
+     - 0.751 V
+     - 0.875 V
 
 The slope is 2.2 mV/K at tt, and VGV moves 4 mV per volt of VCC at tt, against 67 mV per volt
 for the earlier bandgap tap, which read 0.880 to 0.885 V at every corner and temperature. VGV
@@ -829,11 +829,17 @@ cells go deeper into inversion. The high end at slow and 85 C (VTUNE 0.5 V) move
      - 87.74
      - 0.975 V
      - 0
-   * - fast, 0 C (``build/sim/vgvptat_tune_fast0``)
+   * - fast, 0 C, 37 kohm (``build/sim/vgvptat_tune_fast0``)
      - 0.711 V
      - 78.57
      - 86.95
      - 1.165 V
+     - 0
+   * - fast, 0 C, 36 kohm (``build/sim/vgv36k_tune_fast0``)
+     - 0.693 V
+     - 78.56
+     - 86.86
+     - 1.190 V
      - 0
    * - slow, 85 C, earlier VGV plus 30 mV (``build/scratch/vgv/slow85_p30``, VTUNE 0.5 V only)
      - 0.910 V
@@ -841,14 +847,22 @@ cells go deeper into inversion. The high end at slow and 85 C (VTUNE 0.5 V) move
      - 81.36
      - 0.536 V
      -
-   * - slow, 85 C (``build/sim/vgvptat_tune_slow85``)
+   * - slow, 85 C, 37 kohm (``build/sim/vgvptat_tune_slow85``)
      - 0.959 V
      - 73.73
      - 81.55
      - 0.822 V
      - 0
+   * - slow, 85 C, 36 kohm (``build/sim/vgv36k_tune_slow85``)
+     - 0.935 V
+     - 73.65
+     - 81.45
+     - 0.855 V
+     - 0
 
-The whole-circuit run with the PTAT VGV (``signoff sim signoff/snapquad.toml quad --corner
+The first cut used 37 kohm, which left margins of 0.43 GHz at fast and 0 C and 0.55 GHz at slow
+and 85 C. By the measured sensitivities 36 kohm evens them, and the runs read 0.44 and 0.45 GHz,
+against about 0.25 GHz each with the earlier VGV. The whole-circuit run with the 37 kohm PTAT VGV (``signoff sim signoff/snapquad.toml quad --corner
 tt,slow,fast --samples 0 --out build/sim/vgvptat_quad_tsf``) reads:
 
 .. list-table::
@@ -891,9 +905,10 @@ tt,slow,fast --samples 0 --out build/sim/vgvptat_quad_tsf``) reads:
      - -14.16
      - -8.31
 
-The margins are now 0.43 GHz at fast and 0 C and 0.55 GHz at slow and 85 C, against about
-0.25 GHz each before. By the measured sensitivities a 36 kohm resistor would even them near
-0.45 GHz, but that value was not run. The same slow run reads 0.391 V of base-collector forward
-voltage. The tune bench was not run at slow and 85 C without the PTAT VGV, so whether that
-figure moved is not known. The tune bench was run at fast and 0 C and at slow and 85 C only,
-and the mismatch run at slow was made before this change, which moves every later mismatch draw.
+The 36 kohm value was not rerun in the whole circuit. Its VGV is 3% lower than in that run,
+and vox_peak_v there reads at most 0.602 V. The 160 GHz output at slow reads 0.25 dB less than
+without the PTAT VGV (``build/sim/vbh048_quad_tsf``). The slow tune runs read 0.391 V of
+base-collector forward voltage. The tune bench was not run at slow and 85 C without the PTAT VGV,
+so whether that figure moved is not known. The tune bench was run at fast and 0 C and at slow and
+85 C only, and the mismatch run at slow was made before this change, which moves every later
+mismatch draw.

@@ -109,7 +109,7 @@ xq_vgv_ptat vgv_mirror ref_base vgv_ptat_emitter vee npn13G2 Nx=8 ; 22 uA at 27 
 xr_vgv_ptat vgv_ptat_emitter ref_emitter vee rppd w=0.5e-6 l=13.4e-6 b=0 ; 7k
 xm_vgv_diode vgv_mirror vgv_mirror vcc vcc sg13_hv_pmos w=20u l=2u ng=1 ; long channel for the mirror's output resistance
 xm_vgv_source vgv vgv_mirror vcc vcc sg13_hv_pmos w=20u l=2u ng=1
-xr_vgv vgv vee vee rppd w=0.5e-6 l=71.65e-6 b=0 ; 37k, 5.3 times the emitter resistor gives VGV 0.8 V at 27 C
+xr_vgv vgv vee vee rppd w=0.5e-6 l=69.7e-6 b=0 ; 36k, 5.16 times the emitter resistor gives VGV 0.78 V at 27 C
 xc_vgv vgv vee cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, holds VGV against the varactor gate feedthrough
 
 .ends snapquad_bias
