@@ -826,16 +826,214 @@ A run with one device class drawn at a time (``mm_ok=0`` on every other class, s
 and under 0.1 for the bias block, the 160 GHz buffer and the core's resistors and capacitors.
 These do not add up to the sample's own 3.50 degrees, so they are read as sizes only.
 
-160 GHz cascode over 1.5 V in the cold
---------------------------------------
 
-The tune bench at fast and 0 C read 1.517 V of collector-emitter voltage with the 11.25 um ring
-cells and 1.645 V once the coils were narrowed (``build/sim/t1125_fast0`` and
-``build/sim/v6_fast0``, both at VTUNE 0.5 V). A scratch rerun of that point that wrote every
-node puts the peak on the 160 GHz buffer's cascodes, from 0.14 ns on, once the oscillation has
-reached full swing. The core's own devices read 1.32 V at most. The cascode bases sit at a fixed
-0.23 V below VCC, so in the cold the cascode emitters sit a larger Vbe lower, about 0.15 V lower
-at 0 C than at 85 C, while the transformer's swing at the collectors grows with the 160 GHz
-output. The quad run at fast and 85 C is not affected (1.474 V before and after the coil
-change). The cascode bases need to follow the cascodes' Vbe over temperature, which the fixed
-divider between VCAS and VBH cannot do, and the row stays open until they do.
+160 GHz cascodes over 1.5 V at fast and 0 C
+--------------------------------------------
+
+The tune bench went over the 1.5 V collector-emitter row at fast and 0 C with the 11.25 um ring
+cells. A scratch copy of its deck at that corner that writes every saved node
+(``build/scratch/vce_fast0``) places the peak on the 160 GHz buffer's cascodes, not in the core.
+They read 1.514, 1.517, 1.511, 1.424 and 1.421 V at VTUNE 0.5, 0.8, 1.1, 1.4 and 1.7 V, each
+0.13 to 0.14 ns into the run, as the oscillation first reaches full swing and the 160 GHz swing
+at the transformer overshoots. In steady oscillation they read 1.465 to 1.470 V. The core
+transistors reach 1.11 V and the core tails 1.30 V in the same runs.
+
+A cascode's collector-emitter voltage is VCC less its base, plus its Vbe, plus the 160 GHz
+swing at its collector. The base divider hung from VBH at VCC - 0.58 V, which put the bases
+0.233 V below VCC at fast. The cascode Vbe is 57 mV higher at 0 C than at 85 C, so the DC
+level was 1.158 V at fast and 0 C against 1.101 V at fast and 85 C. The swing added 0.31 V in
+steady oscillation and 0.36 V in the overshoot. VBH comes from a resistive divider and follows
+only two thirds of a change of VCC, so the bases sit furthest below VCC at fast.
+
+The VBH top resistor was cut from 2.41 to 1.56 kohm. VBH now sits at VCC - 0.48 V and the
+cascode bases 0.193 V below VCC at fast, which lowers the cascodes' DC level to 1.120 V at fast
+and 0 C (scratch operating points in ``build/scratch/op``). The pair below the cascodes gains
+the same 40 mV of collector-emitter voltage, 1.25 V in DC at fast and 0 C and 1.32 V at fast
+and 85 C, and its base-collector voltage at slow falls by as much. VBP is unchanged, so the
+core tails' base-collector voltage at slow is unchanged too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Reads
+   * - ``signoff sim signoff/snapquad.toml tune --corner fast --at temp=0 --out build/sim/vbh048_tune_fast0``
+     - vce_peak_v, f_lo_ghz, f_hi_ghz, vox_peak_v
+     - 1.480 V, 78.72 GHz, 87.74 GHz, 0.975 V, no sign change of the tuning slope
+   * - ``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0 --out build/sim/vbh048_quad_tsf``
+     - vce_peak_v at tt, slow and fast
+     - 1.387, 1.313 and 1.474 V
+   * - same
+     - vbc_fwd_peak_v at tt, slow and fast
+     - 0.321, 0.359 and 0.291 V
+   * - same
+     - f_ghz, t_bias_ns and t_settle_ns at slow, power_mw at tt
+     - 80.25 GHz, 0.251 ns, 1.18 ns, 166.1 mW
+   * - same
+     - p160_dbm at tt, slow and fast
+     - -10.08, -13.91 and -8.47 dBm
+   * - ``signoff sim signoff/snapquad.toml quad --corner slow --samples 10 --out build/sim/vbh048_quad_slow_mc``
+     - vbc_fwd_peak_v, vce_peak_v, t_bias_ns and t_settle_ns over ten seeds at slow
+     - 0.349 to 0.371 V, 1.314 to 1.329 V, 0.245 to 0.257 ns, 1.04 to 1.23 ns
+   * - same
+     - p160_dbm over ten seeds at slow
+     - -14.62 to -12.82 dBm, four seeds under -14 dBm
+
+The tune bench was run at fast and 0 C only. The other corners and temperatures of the tune
+rows were not run with this change.
+
+VGV with a temperature slope
+----------------------------
+
+The tank gains capacitance as it warms and the ring's cells reach inversion at a lower gate
+voltage, so the band sits lowest at slow and 85 C and highest at fast and 0 C. VGV is now a
+PTAT current into a resistor. An npn13G2 of Nx=8 on the reference's base, with 7 kohm to the
+reference's emitter, carries about 22 uA at 27 C, and an sg13_hv PMOS mirror sources that
+current into 36 kohm. VGV rises with temperature, which keeps the cells further from inversion
+in the heat and closer to it in the cold. Because the PMOS mirror sets the current, VGV does
+not follow VCC. The extra current into the reference's emitter is taken out of its resistor
+(585 to 560 ohm), which keeps VBN within 3 mV of its earlier value at every corner. Scratch
+operating points of the whole circuit at each corner's own supply (``build/scratch/op``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VGV at 0 C
+     - VGV at 27 C
+     - VGV at 85 C
+   * - tt
+     - 0.723 V
+     - 0.781 V
+     - 0.906 V
+   * - slow
+     - 0.752 V
+     - 0.810 V
+     - 0.935 V
+   * - fast
+     - 0.693 V
+     - 0.751 V
+     - 0.875 V
+
+The slope is 2.2 mV/K at tt, and VGV moves 4 mV per volt of VCC at tt, against 67 mV per volt
+for the earlier bandgap tap, which read 0.880 to 0.885 V at every corner and temperature. VGV
+is lower at fast and higher at slow because the PTAT current follows the HBT corner, which
+moves both bands the way the margins need.
+
+Scratch copies of the tune deck with an ideal source adding 30 mV to VGV
+(``build/scratch/vgv/fast0_p30`` and ``slow85_p30``) gave the sensitivity of each band end.
+The low end at fast and 0 C (VTUNE 1.7 V) moves 0.015 GHz per 10 mV of VGV and flattens as the
+cells go deeper into inversion. The high end at slow and 85 C (VTUNE 0.5 V) moves 0.038 GHz per
+10 mV. With the PTAT VGV the tune bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - VGV
+     - f_lo_ghz
+     - f_hi_ghz
+     - vox_peak_v
+     - Sign changes
+   * - fast, 0 C, earlier VGV (``build/sim/vbh048_tune_fast0``)
+     - 0.880 V
+     - 78.72
+     - 87.74
+     - 0.975 V
+     - 0
+   * - fast, 0 C, 37 kohm (``build/sim/vgvptat_tune_fast0``)
+     - 0.711 V
+     - 78.57
+     - 86.95
+     - 1.165 V
+     - 0
+   * - fast, 0 C, 36 kohm (``build/sim/vgv36k_tune_fast0``)
+     - 0.693 V
+     - 78.56
+     - 86.86
+     - 1.190 V
+     - 0
+   * - slow, 85 C, earlier VGV plus 30 mV (``build/scratch/vgv/slow85_p30``, VTUNE 0.5 V only)
+     - 0.910 V
+     -
+     - 81.36
+     - 0.536 V
+     -
+   * - slow, 85 C, 37 kohm (``build/sim/vgvptat_tune_slow85``)
+     - 0.959 V
+     - 73.73
+     - 81.55
+     - 0.822 V
+     - 0
+   * - slow, 85 C, 36 kohm (``build/sim/vgv36k_tune_slow85``)
+     - 0.935 V
+     - 73.65
+     - 81.45
+     - 0.855 V
+     - 0
+
+The first cut used 37 kohm, which left margins of 0.43 GHz at fast and 0 C and 0.55 GHz at slow
+and 85 C. By the measured sensitivities 36 kohm evens them, and the runs read 0.44 and 0.45 GHz,
+against about 0.25 GHz each with the earlier VGV. The whole-circuit run with the 37 kohm PTAT VGV (``signoff sim signoff/snapquad.toml quad --corner
+tt,slow,fast --samples 0 --out build/sim/vgvptat_quad_tsf``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_ghz
+     - 80.64
+     - 80.11
+     - 80.52
+   * - vce_peak_v
+     - 1.387
+     - 1.313
+     - 1.474
+   * - vbc_fwd_peak_v
+     - 0.323
+     - 0.359
+     - 0.296
+   * - vox_peak_v
+     - 0.570
+     - 0.550
+     - 0.602
+   * - voxhv_peak_v
+     - 2.817
+     - 2.706
+     - 2.959
+   * - t_bias_ns and t_settle_ns
+     - 0.236 and 1.08
+     - 0.252 and 1.23
+     - 0.263 and 0.84
+   * - power_mw
+     - 165.5
+     - 152.9
+     - 179.1
+   * - p160_dbm
+     - -10.17
+     - -14.16
+     - -8.31
+
+The 36 kohm value was not rerun in the whole circuit. Its VGV is 3% lower than in that run,
+and vox_peak_v there reads at most 0.602 V. The 160 GHz output at slow reads 0.25 dB less than
+without the PTAT VGV (``build/sim/vbh048_quad_tsf``). The slow tune runs read 0.391 V of
+base-collector forward voltage, as the run without the PTAT VGV did (``build/sim/t1125_slow85``). The tune bench was run at fast and 0 C and at slow and
+85 C only, and the mismatch run at slow was made before this change, which moves every later
+mismatch draw.
+
+160 GHz cascodes with the narrower coils
+----------------------------------------
+
+The narrower coils (0.61 coupling) raise the 160 GHz swing at the transformer, and with it the
+cascodes' peak at fast and 0 C. The tune bench there read 1.645 V with VBH at VCC - 0.58 V
+(``build/sim/v6_fast0``, a scratch rerun writing every node puts the peak on the cascodes at
+0.14 ns) and 1.608 V with VBH at VCC - 0.48 V (a clone of the tree with that change,
+``build/sim/t_fast0``), against 1.480 V with the earlier coils. Typical at 0 C reads 1.380 V
+(``build/sim/t_tt0``). The cascode bases still sit a fixed distance below VCC while the
+cascodes' Vbe rises in the cold, so the next attempt is a cascode base that follows a Vbe over
+temperature. The coils stay, because they carry the 160 GHz row at slow, and the tune row on
+the collector-emitter voltage stays open.

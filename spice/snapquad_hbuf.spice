@@ -27,7 +27,7 @@ xkp OUTP casb cp VEE npn13G2 Nx=3 $ 0.3 dB more gain at slow than Nx=4
 xkn OUTN casb cn VEE npn13G2 Nx=3
 
 * set the cascode bases between VCAS and VBH
-* 0.23 V below VCC the bases hold the pair at 1.3 V or less at fast. With EN low VBH drops to a
+* 0.19 V below VCC the bases hold the pair at 1.32 V at fast. With EN low VBH drops to a
 * Vbe, which takes the bases to about 2 V, so the idle pair stays under 1.4 V.
 xrcas_top VCAS casb VEE rppd w=1e-6 l=3.577e-6 b=0 $ 1 kohm
 xrcas_foot casb VBH VEE rppd w=1e-6 l=7.038e-6 b=0 $ 1.9 kohm
