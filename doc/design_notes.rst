@@ -1037,3 +1037,57 @@ cascodes' peak at fast and 0 C. The tune bench there read 1.645 V with VBH at VC
 cascodes' Vbe rises in the cold, so the next attempt is a cascode base that follows a Vbe over
 temperature. The coils stay, because they carry the 160 GHz row at slow, and the tune row on
 the collector-emitter voltage stays open.
+
+Crossed corners
+---------------
+
+``make crossings`` ran the quad and stab benches once at typical and four crossings of the
+locked corners, nominal devices, on commit 1681e01 (``signoff run
+crossings/snapquad_crossings.toml``, table in ``build/signoff/snapquad_crossings/spec/table.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f_ghz (VTUNE)
+     - p160_dbm
+     - t_settle_ns
+     - vce_peak_v
+     - vbc_fwd_peak_v
+   * - tt
+     - 80.13 (1.27 V)
+     - -8.2
+     - 1.09
+     - 1.387
+     - 0.323
+   * - slow HBT and MOS, fast passives, 2.375 V, 0 C
+     - 79.59 (1.28 V)
+     - -15.0
+     - 1.73
+     - 1.312
+     - 0.303
+   * - fast HBT and MOS, slow passives, 2.625 V, 85 C
+     - 80.58 (1.29 V)
+     - -4.4
+     - 0.97
+     - 1.471
+     - 0.354
+   * - fast, 2.375 V, 85 C
+     - 79.28 (1.39 V)
+     - -6.4
+     - 0.87
+     - 1.333
+     - 0.320
+   * - slow, 2.625 V, 0 C
+     - 80.26 (1.19 V)
+     - -11.5
+     - 1.21
+     - 1.451
+     - 0.337
+
+Every crossing oscillates in quadrature (0.058 degrees at worst), stays in the 79 to 81 GHz
+band with the VTUNE that its own search finds, starts within 1.73 ns and keeps both buffers
+stable (mu 1.039 at worst). The 160 GHz output misses -14 dBm with slow transistors and fast
+passives (-15.0 dBm). There the transistors give the least second harmonic, while the smaller
+capacitors move the input match's resonance up and away from 160 GHz. The case is listed in
+``signoff/pending`` until the match is centred for it.

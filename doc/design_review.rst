@@ -153,20 +153,26 @@ fixed once more. The status column gives the state at the signoff run named in t
        the varactor tunes 3.1 GHz while the band's centre moves 9.2 GHz over the corners.
      - blocker
      - The sense ring became the tuning element (varactor cells between couplings), the
-       tank varactors were removed and the efbuf tap cut to 5 fF. The measured tank budget
-       and the band's shift split by cause are in the design notes.
+       tank varactors were removed and the efbuf tap cut to 6 fF over 4 fF. The ring cells are
+       11.25 um wide to centre the band, and VGV rises 2.2 mV/K to narrow its spread over
+       temperature. The measured tank budget and the band's shift split by cause are in the
+       design notes.
      - tune_low and tune_high at every corner, 0 and 85 C. See the README for the state.
    * - R2-2
      - Mismatch gives 7.06 degrees, mostly inside a pair, with the core HBTs' area draws
        the largest contributor.
      - blocker
      - Centre-tapped coils (R2-9), six core units a half; the contribution table is in the
-       design notes.
+       design notes. The error left at slow comes through the outputs: 80 GHz ripple on VBN,
+       which the core tails leave under mismatch, reaches every efbuf tail and adds a common
+       component of 2 to 3% to the four outputs (design notes, "Phase error at slow under
+       mismatch").
      - phase_error, amp_spread and startup over ten seeds at every corner.
    * - R2-3
      - The hbuf's 10 fF couplings pass little of the 2f at CM_I and CM_Q.
      - blocker
-     - Larger couplings with a resonant input match and more hbuf gain.
+     - Larger couplings with a resonant input match and more hbuf gain; the tank coils'
+       pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
      - p160 over ten seeds at every corner; stab.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
@@ -201,6 +207,6 @@ fixed once more. The status column gives the state at the signoff run named in t
      - The pair's common mode resonates near its differential mode, so a half's detuning
        becomes within-pair phase.
      - blocker
-     - Each pair's coils are one centre-tapped spiral tapped at P; coupling 0.532 and an
-       I-to-Q coupling of -0.0077 from ``spice/coils.py``.
+     - Each pair's coils are one centre-tapped spiral tapped at P; coupling 0.611 (2 um
+       TopMetal2 lines and gaps) and an I-to-Q coupling of -0.0063 from ``spice/coils.py``.
      - phase_error and amp_spread over ten seeds at every corner; p160.
