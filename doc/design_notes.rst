@@ -1091,3 +1091,9 @@ stable (mu 1.039 at worst). The 160 GHz output misses -14 dBm with slow transist
 passives (-15.0 dBm). There the transistors give the least second harmonic, while the smaller
 capacitors move the input match's resonance up and away from 160 GHz. The case is listed in
 ``signoff/pending`` until the match is centred for it.
+
+The CI run of commit 1681e01 reads 2.67 degrees at worst over the thirty samples (slow), so the
+row is met there. Its draws are new ones, because the bias block gained devices (the PTAT VGV)
+that come before the core in the netlist and move every later draw. The VBN path above is still
+in the circuit, and a later change that moves the draws again can bring a sample back over 3
+degrees.

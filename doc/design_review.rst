@@ -26,15 +26,15 @@ Findings of the first review
      - pmos in its own well on VTUNE, VGV fixed at 0.84 V and never switched, VTUNE 0.5 to
        1.7 V.
      - tune at five VTUNE points at 0 and 85 C: tune_kvco (no sign change) and
-       tune_vox_peak (1.303 V at worst), both met at every corner.
+       tune_vox_peak (1.190 V at worst), both met at every corner.
    * - DR-2
      - With EN low the tails carry only leakage and the middle nodes of the stacks float, so
        a follower or tail holds up to 2.6 V at fast.
      - blocker
      - 1% trickle in every tail, VBP and VBE parked by a tail replica, quad includes a
        falling EN edge.
-     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.48 V at
-       fast).
+     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.496 V at
+       fast, 4 mV inside).
    * - DR-3
      - The quad run starts every HBT at zero current, where the kit's self-heating model
        stalls, worst at slow and 0 C.
@@ -47,15 +47,15 @@ Findings of the first review
      - blocker
      - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
        transistor; the sense ring was raised to 25 fF.
-     - skew (met, 2.67 degrees) and phase_error over ten seeds at every corner. Open:
-       phase_error reads up to 7.06 degrees, mostly inside a pair.
+     - skew (met, 1.53 degrees at the searched VTUNE) and phase_error over ten seeds at
+       every corner (met, 2.67 degrees at worst).
    * - DR-5
      - Outputs at the collectors carry a strong second harmonic, which biases the
        zero-crossing phase and can add crossings.
      - major
      - efbuf taps the tank through a cap_cmim divider; the extractor prints the DFT phase
        error beside the zero-crossing one.
-     - h2_outputs (met, -26.3 dBc at worst) and the extractor test with a -20 dBc second
+     - h2_outputs (met, -23.8 dBc at worst) and the extractor test with a -20 dBc second
        harmonic of known phase.
    * - DR-6
      - A plain emitter follower has mu below 1 from 6.5 to 350 GHz, and its stabilising
@@ -63,21 +63,21 @@ Findings of the first review
      - major
      - The stabilising network sits behind the tap divider; the tap adds at most 8 fF and
        0.83 mS.
-     - stab, mu_min 1.037 at worst.
+     - stab, mu_min 1.039 at worst.
    * - DR-7
      - A 10% area draw moves a follower's gain by 0.155 dB, so four buffers alone use the
        0.6 dB amplitude budget.
      - major
      - Four separate follower instances; a gain sigma of 0.055 dB at most.
      - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
-       beside it. Open: 0.675 dB at worst, from the core.
+       beside it. Met, 0.46 dB at worst.
    * - DR-8
      - The band moves by up to 3.6 GHz over the corners and temperature, more than the
        2.5 GHz the plan allowed.
      - major
      - Allow 4 GHz (and 5 GHz, see the second review).
-     - tune_low and tune_high at every corner, 0 and 85 C. Open: the varactor reaches a
-       3.1 GHz range at typical.
+     - tune_low and tune_high at every corner, 0 and 85 C. Met: 78.3 GHz at fast and 0 C,
+       81.4 GHz at slow and 85 C.
    * - DR-9
      - A tune run from a large initial condition can show a frequency at a dead tuning end.
      - major
@@ -94,12 +94,13 @@ Findings of the first review
      - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
      - major
      - Beta helper on VBN, no capacitor on VBN.
-     - t_bias at slow over ten seeds, met (0.246 ns).
+     - t_bias at slow over ten seeds, met (0.255 ns).
    * - DR-12
      - The serial run time of the benches exceeds the CI budget.
      - major
      - Small kicks for tune, 0.2 ps steps, one thread a run, eight runs at once.
-     - The CI log prints each bench's CPU time.
+     - The CI log prints each bench's CPU time: 190 CPU minutes of benches and about an
+       hour on 8 cores in the clean-clone run of 1681e01, past the 40 minute ceiling.
 
 Findings of the second review
 -----------------------------
@@ -119,19 +120,18 @@ Findings of the second review
      - major
      - The quad bench sets VTUNE for each corner to bring the nominal circuit nearest
        80 GHz (1.1 V at typical, the range's ends at slow and fast).
-     - quad_band, 79 to 81 GHz at every corner. Open at slow and fast, where the tuning
-       range does not reach 80 GHz.
+     - quad_band, 79 to 81 GHz at every corner, met (79.86 to 80.13 GHz).
    * - 2
      - The oxide stress is read only at VTUNE 1.1 V, where it is lowest.
      - major
      - The tune bench prints the device-voltage peaks over all five VTUNE points.
-     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C. The oxide row is met;
-       the base-collector row reads 0.439 V at fast and 0 C and is open.
+     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C. Both are met
+       (1.190 V and 0.391 V).
    * - 3
      - A 4 GHz band shift needs 75.0 to 85.0 GHz at typical, not 75.5 to 84.5 GHz.
      - major
      - Target 75.0 and 85.0 GHz at typical (a 20 fF varactor swing).
-     - tune_low and tune_high at every corner. Open, as DR-8.
+     - tune_low and tune_high at every corner. Met, as DR-8.
 
 Findings of the review of the first circuit
 -------------------------------------------

@@ -32,41 +32,48 @@ ring added for tuning.
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` at commit 4039f2f (schematic
-netlists; later commits change only the extractor's code layout, two planted faults' patches,
-the open-row list and the documents). That run had finished the drawn core's configuration,
-the nominal quad runs, five of the six tune runs, the stability bench and three of the ten
-typical mismatch seeds when these lines were written; the other mismatch seeds, the slow and
-fast mismatch runs and the skew rows had not finished and are not quoted. Every figure is from
-the schematic except the core row, which is from the extracted core. Open rows stand in
-`signoff/pending`.
+The figures below are from the run of `.ci/run` in a clean clone of commit 1681e01 (the
+circuits, benches and configurations as they stand; later commits change only documents and
+`signoff/pending`). Every figure is from the schematic netlists except the core row, which is
+from the extracted core, and the model rows, which compare the SystemVerilog model with the
+transistors. Mismatch rows cover ten fixed seeds at each corner. Open rows stand in
+`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.25 GHz (1.43 V) | 79.28 GHz (1.44 V) | 80.49 GHz (1.48 V) |
-| Phase error, nominal devices | at most 3 deg | 0.061 | 0.057 | 0.046 |
-| Phase error, typical, seeds 1 to 3 | at most 3 deg | 1.26 to 1.66 | not finished | not finished |
-| Amplitude spread, typical, seeds 1 to 3 | at most 0.6 dB | 0.18 to 0.44 | not finished | not finished |
-| 160 GHz output, nominal devices | at least -14 dBm | -10.2 | -15.5 | -8.0 |
-| Start-up (t_settle), nominal devices | at most 2 ns at slow | 0.97 | 1.66 | 0.78 |
-| Peak collector-emitter voltage, nominal devices | at most 1.5 V | 1.387 | 1.343 | 1.474 |
+| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.13 GHz (1.27 V) | 79.86 GHz (1.19 V) | 79.91 GHz (1.39 V) |
+| Phase error, nominal devices | at most 3 deg | 0.056 | 0.055 | 0.054 |
+| Phase error, ten seeds | at most 3 deg | 0.56 to 2.50 | 0.34 to 2.67 | 0.65 to 2.38 |
+| Amplitude spread, ten seeds | at most 0.6 dB | 0.14 to 0.44 | 0.16 to 0.46 | 0.08 to 0.44 |
+| 160 GHz output, ten seeds | at least -14 dBm | -10.2 to -7.8 | -14.9 to -12.1 | -7.5 to -5.2 |
+| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.16 to 1.65 | |
+| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.400 | 1.328 | 1.496 |
+| Peak base-collector forward voltage, ten seeds | at most 0.4 V | 0.333 | 0.370 | 0.306 |
 | Turn-off (off_settle) | at most 0.5 ns | 0.68 | 0.68 | 0.68 |
-| Supply power | at most 220 mW | 166.0 mW | 153.9 mW | 178.2 mW |
-| Second harmonic at the outputs | at most -20 dBc | -26.1 | -29.2 | -23.3 |
-| Bias settling after EN | at most 0.3 ns | 0.237 | 0.251 | 0.263 |
-| Stability factor, both buffers | at least 1 | 1.040 | 1.041 | 1.039 |
-| Base capacitance spread, extracted core | at most 0.2 fF | 0.041 | 0.043 | 0.038 |
+| Supply power, nominal devices | at most 220 mW at typical | 165.5 mW | 152.9 mW | 179.1 mW |
+| Second harmonic at the outputs | at most -20 dBc | -26.1 | -28.3 | -23.8 |
+| Bias settling after EN | at most 0.3 ns | 0.236 | 0.252 | 0.262 |
+| Stability factor, both buffers | at least 1 | 1.039 | 1.041 | 1.040 |
+| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -98.7 | -99.2 | -98.1 |
+| Base capacitance spread, extracted core | at most 0.2 fF | 0.038 | 0.043 | 0.038 |
 
 | Tune bench | 0 C | 85 C |
 |---|---|---|
-| Typical | 77.9 to 86.5 GHz | 76.9 to 85.2 GHz |
-| Slow | 76.0 to 84.1 GHz | 74.9 to 82.7 GHz |
-| Fast | 80.1 to 89.3 GHz | not finished |
+| Typical | 76.2 to 84.2 GHz | 75.5 to 83.7 GHz |
+| Slow | 74.4 to 82.1 GHz | 73.6 to 81.4 GHz |
+| Fast | 78.3 to 86.5 GHz | 77.7 to 86.2 GHz |
 
-The tuning slope keeps its sign at every point. The fast corner at 0 C misses the low end
-(79 GHz or lower), and there the collector-emitter voltage reaches 1.526 V at VTUNE 0.5 V.
-The phase-noise row is a Leeson estimate from `.noise` and the tank's Q, not a periodic noise
-analysis.
+The tuning slope keeps its sign at every point. The skew bench reads 1.53 degrees of I/Q error
+at the searched VTUNE, 1.91 at 0.5 V and 1.22 at 1.7 V (limit 2.8). The model's frequency
+agrees with the transistors within 0.17% at five tuning voltages, and its tuning curve spans
+75.9 to 84.0 GHz at typical. Three rows miss: the 160 GHz output on one slow seed
+(-14.9 dBm), the turn-off time (0.68 ns everywhere) and the collector-emitter voltage of the
+160 GHz buffer's cascodes in the tune runs at fast and 0 C (1.606 V). The peak collector-emitter
+voltage at fast over the quad runs, 1.496 V, is met by 4 mV only. The phase error at slow
+met its row in this run on a new set of draws (the bias block's added devices move every later
+draw); on the earlier draws sample 7 read 3.62 degrees, and the mechanism behind it is still in
+the circuit (see the design notes). The phase-noise row is a Leeson estimate from `.noise` and
+the idle tank's Q, not a periodic noise analysis.
 
 ## Pins
 
