@@ -826,6 +826,12 @@ A run with one device class drawn at a time (``mm_ok=0`` on every other class, s
 and under 0.1 for the bias block, the 160 GHz buffer and the core's resistors and capacitors.
 These do not add up to the sample's own 3.50 degrees, so they are read as sizes only.
 
+The CI run of commit 1681e01 reads 2.67 degrees at worst over the thirty samples (slow), so the
+row is met there. Its draws are new ones, because the bias block gained devices (the PTAT VGV)
+that come before the core in the netlist and move every later draw. The VBN path above is still
+in the circuit, and a later change that moves the draws again can bring a sample back over 3
+degrees.
+
 
 160 GHz cascodes over 1.5 V at fast and 0 C
 --------------------------------------------
@@ -1091,9 +1097,3 @@ stable (mu 1.039 at worst). The 160 GHz output misses -14 dBm with slow transist
 passives (-15.0 dBm). There the transistors give the least second harmonic, while the smaller
 capacitors move the input match's resonance up and away from 160 GHz. The case is listed in
 ``signoff/pending`` until the match is centred for it.
-
-The CI run of commit 1681e01 reads 2.67 degrees at worst over the thirty samples (slow), so the
-row is met there. Its draws are new ones, because the bias block gained devices (the PTAT VGV)
-that come before the core in the netlist and move every later draw. The VBN path above is still
-in the circuit, and a later change that moves the draws again can bring a sample back over 3
-degrees.
