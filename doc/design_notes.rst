@@ -769,6 +769,14 @@ coils. The phase error of the two samples did not move beyond 0.2 degrees. The p
 the specification's Q of 12, so it does not show that a 2 um line has about twice the metal
 loss of a 4 um line.
 
+The CI run of commit 1681e01 reads -12.1 to -13.7 dBm on nine slow samples and -14.9 dBm on
+sample 9. Scratch reruns of samples 9 and 1 from that run, saving the 160 GHz path
+(``build/contrib/p160_slow_sample_*``), place the difference in the core. The four emitters give
+10.6 to 12.7 mV of second harmonic on sample 9 against 14.5 to 16.0 mV on sample 1, and the
+buffer's gain from its bases to its collectors is 8.1 against 8.6. Sample 9 also runs at the
+lowest VTUNE of the ten (1.21 V), so its core transistors present the least capacitance of the
+set. The row stays open at slow.
+
 Phase error at slow under mismatch
 ----------------------------------
 
