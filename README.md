@@ -37,7 +37,9 @@ circuits, benches and configurations as they stand; later commits change only do
 `signoff/pending`). Every figure is from the schematic netlists except the core row, which is
 from the extracted core, and the model rows, which compare the SystemVerilog model with the
 transistors. Mismatch rows cover ten fixed seeds at each corner. Open rows stand in
-`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run.
+`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run. A
+second run in a clean clone of commit cfed1fa, after the open-row list was corrected, gave the
+same figures and ended `SIGNOFF OPEN` with exit code 0.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
