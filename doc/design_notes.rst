@@ -1105,3 +1105,12 @@ stable (mu 1.039 at worst). The 160 GHz output misses -14 dBm with slow transist
 passives (-15.0 dBm). There the transistors give the least second harmonic, while the smaller
 capacitors move the input match's resonance up and away from 160 GHz. The case is listed in
 ``signoff/pending`` until the match is centred for it.
+
+A scratch clone with the VBH top resistor cut further, from 1.56 to 1.2 kohm, raised the cascode
+bases again. The tune bench at fast and 0 C then read 1.585 V of collector-emitter voltage but
+0.361 V of base-collector forward voltage, against 1.606 and 0.340 V (``build/sim/t_fast0`` in
+that clone), and the quad run at fast was unchanged (1.474 V, -5.96 dBm). A cascode's peak
+collector-emitter voltage and its peak base-collector forward voltage add up to twice the
+collector swing plus its Vbe, whatever its base voltage. Here they add up to 1.95 V, while the
+two rows allow 1.9 V, so no cascode base voltage meets both at fast and 0 C. The collector swing
+itself has to fall there, for example through a buffer gain that does not rise in the cold.
