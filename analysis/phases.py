@@ -329,6 +329,19 @@ def enable_edges(run):
     return float(up[0]), float(down[0])
 
 
+def period_amplitudes(t, outs, rises):
+    """Mean fundamental amplitude of the outputs in each period between
+    neighbouring rising crossings, and each period's middle."""
+    m = 32
+    frac = np.arange(m) / m
+    starts, ends = rises[:-1], rises[1:]
+    tq = starts[:, None] + (ends - starts)[:, None] * frac[None, :]
+    kernel = np.exp(-2j * np.pi * frac)[None, :]
+    amps = [np.abs(2.0 / m * np.sum(interp(t, x, tq.ravel()).reshape(tq.shape) * kernel,
+                                    axis=1)) for x in outs]
+    return np.mean(amps, axis=0), 0.5 * (starts + ends)
+
+
 def settle_time(run, t, outs, cross, t_rise, t_fall, final_amp):
     """t_settle in seconds, as the module's docstring defines it. A period
     (rising zero crossing of OUT_IP to the next) is unsettled if an output
@@ -339,12 +352,7 @@ def settle_time(run, t, outs, cross, t_rise, t_fall, final_amp):
     if starts.size == 0:
         return run.t[-1] - t_rise
     bad = np.zeros(starts.size, dtype=bool)
-    # Amplitude of OUT_IP per period: DFT over that period.
-    m = 32
-    frac = np.arange(m) / m
-    tq = starts[:, None] + (ends - starts)[:, None] * frac[None, :]
-    xq = interp(t, outs[0], tq.ravel()).reshape(tq.shape)
-    amp = np.abs(2.0 / m * np.sum(xq * np.exp(-2j * np.pi * frac)[None, :], axis=1))
+    amp, _ = period_amplitudes(t, outs[:1], r)
     bad |= amp < SETTLE_AMP_RATIO * final_amp
     for k in range(starts.size):
         if bad[k]:
@@ -568,19 +576,6 @@ def measure_tune(paths):
 GROWTH_SKIP_PERIODS = 2     # periods of OUT_IP left out after the run starts (the kick)
 GROWTH_BAND = (0.02, 0.85)  # squared envelope, as a share of its final value, used for growth
 GROWTH_LEAST_PAIRS = 3      # fewest neighbouring periods inside that band
-
-
-def period_amplitudes(t, outs, rises):
-    """Mean fundamental amplitude of the outputs in each period between
-    neighbouring rising crossings, and each period's middle."""
-    m = 32
-    frac = np.arange(m) / m
-    starts, ends = rises[:-1], rises[1:]
-    tq = starts[:, None] + (ends - starts)[:, None] * frac[None, :]
-    kernel = np.exp(-2j * np.pi * frac)[None, :]
-    amps = [np.abs(2.0 / m * np.sum(interp(t, x, tq.ravel()).reshape(tq.shape) * kernel,
-                                    axis=1)) for x in outs]
-    return np.mean(amps, axis=0), 0.5 * (starts + ends)
 
 
 def growth_rate(amps, mids, final):
