@@ -79,7 +79,7 @@ xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds the divider's 0.2 
 * VBN down slowly after EN falls, stays under 0.4 V base-collector forward. The switch turns on
 * about 1 ns after EN falls, once the output has decayed, so that the cascodes do not carry the
 * full output swing on lowered bases.
-xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=2.8e-6 b=0 ; 1.56k, with the foot and the divider's 0.2 mA gives 0.48 V, so the cascode bases sit 0.2 V below VCC and the cascodes stay under 1.5 V through the start-up overshoot at fast and 0 C
+xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=2.8e-6 b=0 ; 1.56k, with the foot and the divider's 0.2 mA gives 0.48 V, so the cascode bases sit 0.19 V below VCC
 xr_vbh_foot vbh vee vee rppd w=0.5e-6 l=8.962e-6 b=0 ; 4.8k
 xq_vbh_diode vbh vbh vbh_diode vee npn13G2 Nx=1 ; about 1 mA with EN low
 xm_vbh_gate_up vbh_gate_rise en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; own inverter, so the switch gate does not slow the run switch
