@@ -1114,3 +1114,23 @@ collector-emitter voltage and its peak base-collector forward voltage add up to 
 collector swing plus its Vbe, whatever its base voltage. Here they add up to 1.95 V, while the
 two rows allow 1.9 V, so no cascode base voltage meets both at fast and 0 C. The collector swing
 itself has to fall there, for example through a buffer gain that does not rise in the cold.
+
+Frequency still drifting when the quad window is taken
+------------------------------------------------------
+
+The waveforms of the nominal quad run at typical in the CI run of commit 1681e01 show clean
+sinusoids in the order I+, Q+, I-, Q- from about 1.25 ns, 29 mV peak at the outputs, and the
+supply current at 66 mA from 0.6 ns on. The frequency is not settled, though. Counted over
+0.2 ns stretches it reads 79.40 GHz at 1.5 ns, 79.79 at 2.0 ns, 80.03 at 2.5 ns and 80.29 GHz
+at 2.95 ns (slow 79.56 to 79.92, fast 79.35 to 80.05), while VBN and the supply current stay
+within 0.1% and the tank's DC level rises by 15 mV. This drift is also why the recorded run
+reads 0.9 to 1.5 GHz above the EN-high search runs. Its source was not isolated. The ring's
+gate and well nodes recover from the EN step through 2 kohm feeds, and VGV, now fed from
+36 kohm with 0.6 pF, recovers with a time constant near 20 ns. The quad_band row and the
+model's fit both read frequencies taken during this drift, so its cause should be found before
+the search aim is tuned again.
+
+After EN falls at 3.0 ns the outputs still carry 14 mV 0.7 ns later and the supply current is
+near 43 mA, which is the off_settle row's miss seen in the waveform. The largest
+collector-emitter voltage of the run, 1.387 V, comes with EN low before the first edge, and in
+operation the peaks stay near 1.28 V.

@@ -157,7 +157,8 @@ fixed once more. The status column gives the state at the signoff run named in t
        11.25 um wide to centre the band, and VGV rises 2.2 mV/K to narrow its spread over
        temperature. The measured tank budget and the band's shift split by cause are in the
        design notes.
-     - tune_low and tune_high at every corner, 0 and 85 C. See the README for the state.
+     - tune_low and tune_high at every corner, 0 and 85 C. Met in the CI run of 1681e01
+       (78.3 GHz at fast and 0 C, 81.4 GHz at slow and 85 C).
    * - R2-2
      - Mismatch gives 7.06 degrees, mostly inside a pair, with the core HBTs' area draws
        the largest contributor.
@@ -167,18 +168,21 @@ fixed once more. The status column gives the state at the signoff run named in t
        which the core tails leave under mismatch, reaches every efbuf tail and adds a common
        component of 2 to 3% to the four outputs (design notes, "Phase error at slow under
        mismatch").
-     - phase_error, amp_spread and startup over ten seeds at every corner.
+     - phase_error, amp_spread and startup over ten seeds at every corner. Met in the CI run
+       of 1681e01 (2.67 degrees, 0.46 dB, 1.65 ns), on draws that the PTAT VGV's devices moved;
+       the earlier draws gave 3.62 degrees at slow.
    * - R2-3
      - The hbuf's 10 fF couplings pass little of the 2f at CM_I and CM_Q.
      - blocker
      - Larger couplings with a resonant input match and more hbuf gain; the tank coils'
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
-     - p160 over ten seeds at every corner; stab.
+     - p160 over ten seeds at every corner; stab. Open: -14.94 dBm on slow sample 9, and
+       -15.0 dBm in the crossed corner with slow transistors and fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
      - major
      - A discharge path for VBN with EN low; the project row off_settle.
-     - off_settle at every corner.
+     - off_settle at every corner. Open: 0.68 ns at every corner after three attempts.
    * - R2-5
      - cap_cmim's schematic model has no plate parasitic, which hides 3 to 6 fF a coupling
        on the tank.
@@ -186,27 +190,33 @@ fixed once more. The status column gives the state at the signoff run named in t
      - Every ring coupling has a cparasitic for its bottom plate beside it, from the kit's
        cap_rfcmim fit, on the inner node; the tank-side plate is the top plate. The ring is
        drawn inside the core and extracted.
-     - tune at every corner; the extracted core's configuration.
+     - tune at every corner; the extracted core's configuration. The core's configuration
+       passes; the whole circuit has not been run on the extracted core (listed as a tool
+       item in ``signoff/pending``).
    * - R2-6
      - A varactor ring sized at its high-capacitance end is too weak at its low end.
      - major
      - Each ring element reads 30.5 fF at its low end (24 fF or more).
-     - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE.
+     - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE. Met (1.91, 1.22 and 1.53
+       degrees against 2.8).
    * - R2-7
      - A ring cell sees about 1.35 times the base swing, which stresses a single oxide.
      - major
      - Two cell groups in anti-series a ring element, sharing one n-well fed from VTUNE,
        both gates from VGV through 2 kohm.
-     - vox_peak and tune_vox_peak at every corner; tune_kvco.
+     - vox_peak and tune_vox_peak at every corner; tune_kvco. Met (0.669 V, 1.190 V, no
+       sign change).
    * - R2-8
      - The quad bench picked VTUNE from the supply, which a crossed corner defeats.
      - major
      - The quad bench finds VTUNE itself with two short runs and a secant step.
-     - quad_band at every corner and in the crossed corners.
+     - quad_band at every corner and in the crossed corners. Met (79.86 to 80.13 GHz, and
+       79.28 to 80.58 GHz in the crossings).
    * - R2-9
      - The pair's common mode resonates near its differential mode, so a half's detuning
        becomes within-pair phase.
      - blocker
      - Each pair's coils are one centre-tapped spiral tapped at P; coupling 0.611 (2 um
        TopMetal2 lines and gaps) and an I-to-Q coupling of -0.0063 from ``spice/coils.py``.
-     - phase_error and amp_spread over ten seeds at every corner; p160.
+     - phase_error and amp_spread over ten seeds at every corner; p160. Both met; p160 open
+       as R2-3.
