@@ -1126,9 +1126,9 @@ at 2.95 ns (slow 79.56 to 79.92, fast 79.35 to 80.05), while VBN and the supply 
 within 0.1% and the tank's DC level rises by 15 mV. This drift is also why the recorded run
 reads 0.9 to 1.5 GHz above the EN-high search runs. Its source was not isolated. The ring's
 gate and well nodes recover from the EN step through 2 kohm feeds, and VGV, now fed from
-36 kohm with 0.6 pF, recovers with a time constant near 20 ns. The quad_band row and the
-model's fit both read frequencies taken during this drift, so its cause should be found before
-the search aim is tuned again.
+36 kohm with 0.6 pF, recovers with a time constant near 20 ns. The quad_band row reads its
+frequency during this drift, so its cause should be found before the search aim is tuned
+again.
 
 After EN falls at 3.0 ns the outputs still carry 14 mV 0.7 ns later and the supply current is
 near 43 mA, which is the off_settle row's miss seen in the waveform. The largest
