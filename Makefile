@@ -85,7 +85,7 @@ datasheet: $(PYDEPS)/matplotlib/__init__.py
 
 $(PYDEPS)/matplotlib/__init__.py:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location \
-	    --target $(PYDEPS) "matplotlib==3.10.3"
+	    --target $(PYDEPS) "matplotlib==3.10.3" "numpy==2.4.6"
 
 clean:
 	rm -rf build/sim build/signoff build/extracted build/snapquad_core.gds build/snapquad_var.gds

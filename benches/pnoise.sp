@@ -38,53 +38,15 @@ ikick_qn b_qn 0 pwl(0 0 23p 0 24p {kick} 25p 0)
 .options method=gear reltol=1e-4
 
 .control
-* search VTUNE for an 80 GHz carrier, two short runs and a secant step, clamped to 0.5 to 1.7 V
-let vtune_try = vector(2)
-let f_try = vector(2)
-let vtune_try[0] = 1.1
-let step = 0
-while step < 2
-  if step = 1
-    if f_try[0] > 80e9
-      let vtune_try[1] = 1.4
-    else
-      let vtune_try[1] = 0.8
-    end
-  end
-  let v_now = vtune_try[step]
-  alterparam vtune_set = $&v_now
-  alterparam kick = 30m
-  reset
-  tran 0.2p 0.7n 0 0.2p
-  let t_first = 0
-  let t_last = 0
-  meas tran t_first when v(out_ip)=0 rise=20
-  meas tran t_last when v(out_ip)=0 rise=44
-  if t_last > t_first
-    let f_try[step] = 24 / (t_last - t_first)
-  else
-    echo "pnoise: error: the VTUNE search run at $&v_now V does not oscillate"
-    quit 1
-  end
-  destroy tran1
-  let step = step + 1
-end
-let slope = (f_try[1] - f_try[0]) / (vtune_try[1] - vtune_try[0])
-let vtune_found = vtune_try[1] + (80e9 - f_try[1]) / slope
-if vtune_found < 0.5
-  let vtune_found = 0.5
-end
-if vtune_found > 1.7
-  let vtune_found = 1.7
-end
-echo "vtune_v = $&vtune_found"
+* search VTUNE for an 80 GHz carrier
+let f_aim = 80e9
+.include benches/vtune_search.inc
 
 * measure carrier and amplitude from a kicked run
 alterparam vtune_set = $&vtune_found
 alterparam kick = 0.8m
 reset
 tran 0.2p 1.5n 0 0.2p
-rusage time
 let tank = v(b_ip) - v(b_in)
 meas tran tank_first when tank=0 rise=80
 meas tran tank_last when tank=0 rise=100
@@ -96,6 +58,8 @@ let f_noise_lo = f0_hz - 1e9
 let f_noise_hi = f0_hz + 1e9
 
 * noise current at the tank with the core running, at the carrier
+* KLU has no noise analysis in ngspice 45, so this one runs on Sparse
+option sparse
 noise v(b_ip, b_in) itest lin 3 $&f_noise_lo $&f_noise_hi
 rusage time
 setplot noise1
