@@ -1124,11 +1124,64 @@ supply current at 66 mA from 0.6 ns on. The frequency is not settled, though. Co
 0.2 ns stretches it reads 79.40 GHz at 1.5 ns, 79.79 at 2.0 ns, 80.03 at 2.5 ns and 80.29 GHz
 at 2.95 ns (slow 79.56 to 79.92, fast 79.35 to 80.05), while VBN and the supply current stay
 within 0.1% and the tank's DC level rises by 15 mV. This drift is also why the recorded run
-reads 0.9 to 1.5 GHz above the EN-high search runs. Its source was not isolated. The ring's
-gate and well nodes recover from the EN step through 2 kohm feeds, and VGV, now fed from
-36 kohm with 0.6 pF, recovers with a time constant near 20 ns. The quad_band row reads its
-frequency during this drift, so its cause should be found before the search aim is tuned
-again.
+reads 0.9 to 1.5 GHz above the EN-high search runs.
+
+Two scratch clones of commit 1c204b4 found the source. Their quad decks hold EN high to 5.5 ns
+and 8 ns and save VGV, VTUNE and the nodes of the ring element on B_QN. The table gives 0.1 ns
+averages at typical with nominal devices, and the frequency counted over 0.3 ns from each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - VGV
+     - VTUNE pin
+     - Ring well
+     - Frequency
+   * - EN low
+     - 0.778 V
+     - 1.263 V
+     - 1.258 V
+     -
+   * - 1.0 ns
+     - 0.838 V
+     - 1.313 V
+     - 1.335 V
+     - 77.83 GHz
+   * - 2.0 ns
+     - 0.879 V
+     - 1.294 V
+     - 1.306 V
+     - 79.82 GHz
+   * - 3.0 ns
+     - 0.879 V
+     - 1.279 V
+     - 1.283 V
+     - 80.19 GHz
+   * - 4.0 ns
+     - 0.878 V
+     - 1.273 V
+     - 1.275 V
+     - 80.31 GHz
+   * - 5.0 ns
+     - 0.877 V
+     - 1.271 V
+     - 1.271 V
+     - 80.34 GHz
+
+As the swing grows, the ring cells rectify part of it. Their gates lift VGV by 0.1 V within
+1.5 ns, and their wells push about 40 uA into the VTUNE pin, which lifts the pin 40 mV above its
+source through the testbench's 1 kohm. VGV then holds, because 36 kohm with 0.6 pF relaxes over
+about 20 ns, while the pin and the wells relax with a time constant near 1 ns. The later rise of the
+frequency follows the pin, 23 mV down from 2 to 5 ns at about -16 GHz/V. In the run that held
+VGV with an ideal source at 0.781 V, the frequency peaked at 79.14 GHz at 2 ns and then fell to
+78.53 GHz at 7.5 ns. In the free run it settled at 80.34 GHz near 5 ns and fell by 0.03 GHz
+over the next 2.5 ns, as VGV relaxes. The quad window at 2.7 to 3.0 ns therefore reads about
+0.2 GHz below the settled frequency. A PLL's loop filter holds VTUNE
+with a capacitor, so the pin's own excursion will be smaller there than with the 1 kohm source
+of the testbench. The running VGV sits 0.1 V above the DC value given in the section on VGV's
+temperature slope. The tune bench reads its frequencies with the ring swinging as well, so its
+band ends include the lift.
 
 After EN falls at 3.0 ns the outputs still carry 14 mV 0.7 ns later and the supply current is
 near 43 mA, which is the off_settle row's miss seen in the waveform. The largest
