@@ -1134,3 +1134,158 @@ After EN falls at 3.0 ns the outputs still carry 14 mV 0.7 ns later and the supp
 near 43 mA, which is the off_settle row's miss seen in the waveform. The largest
 collector-emitter voltage of the run, 1.387 V, comes with EN low before the first edge, and in
 operation the peaks stay near 1.28 V.
+
+Smaller collector swing in the 160 GHz buffer
+---------------------------------------------
+
+The cascode base cannot hold both device rows at fast and 0 C (see "Crossed corners"), so the
+160 GHz collector swing itself was reduced. The buffer's swing was first measured on scratch
+clones of the tree whose benches also write the buffer's nodes. The fast figures are from the
+tune bench at VTUNE 0.5 V alone (``build/scratch/meas/build/sim/m_tune_fast0``), the slow
+figures from the quad bench with nominal devices (``build/scratch/meas/build/sim/m_quad_slow``).
+Amplitudes are per side, from the differential waveform.
+
+.. list-table:: 160 GHz buffer before the change, 0 C
+   :header-rows: 1
+
+   * - Figure
+     - Fast, VTUNE 0.5 V (86.5 GHz)
+     - Slow, quad (79.9 GHz)
+   * - Cascode collector swing, start-up overshoot (0.13 ns at fast)
+     - 0.536 V
+     - 0.118 V
+   * - Cascode collector swing, steady
+     - 0.474 V
+     - 0.116 V
+   * - 2f at CM_I and CM_Q, steady
+     - 58.1 mV
+     - 23.3 mV
+   * - 2f at the pair's bases, steady
+     - 31.1 mV
+     - 13.5 mV
+   * - Voltage gain, bases to collectors
+     - 15.3
+     - 8.6
+   * - Pair current
+     - 14.6 mA
+     - 12.4 mA
+   * - Cascode collector-emitter peak, overshoot and steady
+     - 1.606 V and 1.544 V
+     - 1.311 V and 1.257 V
+
+The steady swing at fast is 4.1 times that at slow (12.2 dB). The input accounts for 7.2 dB of
+it, almost all from the core's second harmonic at CM_I and CM_Q (7.9 dB), and the buffer's
+gain for 5.0 dB. A scratch bench of the buffer and transformer alone, driven at CM_I and CM_Q
+through the emitter capacitors and loaded with the wire estimates of the top netlist
+(``build/scratch/hb``), reproduces both gains within 0.4 dB. On it the gain at fast hardly
+moves between 160 and 173 GHz and moves by 0.5 dB with the pair current. At 2.375 V, fast HBTs
+with slow passives give a gain of 15 and slow HBTs with fast passives a gain of 9. The gain
+therefore rises at fast because the HBTs are faster. Emitter degeneration, which would act on
+the gain share alone, was not tried.
+
+A current-driven load delivers the swing squared over the reflected resistance, so a lower
+reflected resistance with more current gives the same power from a smaller swing. The
+following changes were made:
+
+- transformer secondary from 2 x 18 pH to 2 x 30 pH (84 pH for the whole winding, same Q)
+- input pair from Nx=6 at 14 mA to Nx=7 at 19 mA at typical (tail 2 x 25 ohm)
+- cascodes from Nx=3 to Nx=4, which keeps them at 2.5 mA a unit at fast
+- match coils from 40 to 37 pH, for the larger pair's input capacitance
+- VBH top resistor from 1.56 to 1 kohm, which raises the cascode bases by 41 mV at fast and
+  0 C (VCC - 0.16 V) and spends part of the margin won on the base-collector row
+
+Scratch clones at the same two conditions chose the sizes:
+
+.. list-table:: Candidates, scratch clones (``build/scratch/<clone>/build/sim``)
+   :header-rows: 1
+
+   * - Clone
+     - Change
+     - p160 at slow
+     - Swing at fast, overshoot
+   * - meas
+     - none
+     - -12.47 dBm
+     - 0.536 V
+   * - a1
+     - 2 x 26 pH, 15 mA
+     - -12.78 dBm
+     - 0.428 V
+   * - cB
+     - 2 x 23 pH, 16 mA
+     - -12.47 dBm
+     - not run
+   * - cA
+     - a1 with 36 pH match coils
+     - -12.73 dBm
+     - not run
+   * - cC
+     - 2 x 27 pH, 18 mA, Nx=4 cascodes
+     - -12.62 dBm
+     - 0.436 V
+   * - cF
+     - cC with Nx=7 pair, 19 mA, 37 pH match coils
+     - -12.27 dBm
+     - 0.454 V
+   * - cG
+     - cF with 2 x 30 pH
+     - -12.34 dBm
+     - 0.430 V
+
+The match coils were left at 40 pH in a1 because 36 pH gained only 0.05 dB there (cA). The
+larger pair needs the smaller coil, which gains 0.2 dB at slow with the Nx=7 pair (cF against
+cC). cG was adopted. With its base raised, the scratch tune run reads a 0.430 V overshoot and
+0.381 V steady swing at fast and 0 C, 20% less than before, with the cascodes at 1.467 V
+collector-emitter and 0.285 V base-collector forward
+(``build/scratch/meas/build/sim/m_final_tune_fast0``).
+
+.. list-table:: Runs of the adopted change
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Reads
+   * - ``signoff sim signoff/snapquad.toml tune --corner fast --at temp=0 --out build/sim/hbuf_tune_fast0``
+     - vce_peak_v, vbc_fwd_peak_v, vox_peak_v
+     - 1.467 V (1.606 V before), 0.302 V, 1.190 V
+   * - same
+     - f_lo_ghz, f_hi_ghz, tuning slope
+     - 78.32 GHz, 86.42 GHz, no sign change
+   * - ``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0 -j 1 --out build/sim/hbuf_quad_tsf``
+     - p160_dbm at tt, slow and fast
+     - -8.15, -12.34 and -5.95 dBm
+   * - same
+     - vce_peak_v at tt, slow and fast
+     - 1.387, 1.313 and 1.476 V
+   * - same
+     - vbc_fwd_peak_v at tt, slow and fast
+     - 0.323, 0.359 and 0.296 V
+   * - same
+     - f_ghz at tt, slow and fast
+     - 80.16, 79.80 and 80.00 GHz
+   * - same
+     - power_mw at tt
+     - 177.2 mW
+   * - same
+     - t_bias_ns, t_settle_ns and off_settle_ns at slow
+     - 0.249 ns, 1.31 ns, 0.679 ns
+   * - ``signoff sim signoff/snapquad.toml stab --corner tt,slow,fast -j 1 --out build/sim/hbuf_stab_tsf``
+     - mu_min at tt, slow and fast
+     - 1.060, 1.063 and 1.057
+
+The tune row on the collector-emitter voltage is met at fast and 0 C with 33 mV to spare, and
+the base-collector row there (0.302 V) is now set in the core at 0.13 ns rather than on the
+cascodes. The 160 GHz output gains 0.13 dB at slow. The buffer's stability margin grows, and
+power at typical rises by 11.7 mW, to 177.2 mW.
+
+Note that the raised cascode bases move the largest collector-emitter voltage of the nominal
+quad run at fast to the idle buffer pair 0.7 ns after EN falls (1.476 V at 3.70 ns), while the
+bases are still high and the pair's current has stopped. It was 1.474 V, with EN low before the
+first edge. The quad run at fast with mismatch was not run with this change, and the worst seed
+read 1.496 V before it. With EN low the VBH diode now carries about 1.6 mA, which raises the
+EN-low supply power at slow from 10.08 to 10.86 mW. The tune bench was run at fast and 0 C
+only.
+
+The scratch bench also shows that a smaller primary, 2 x 44 pH instead of 2 x 47 pH, keeps the
+output at slow and lowers the swing at fast by another 4%. It was not tried in the whole
+circuit.

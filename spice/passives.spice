@@ -39,17 +39,19 @@ rsub_p s_p vee 200
 * series resistances give a Q of 12 at 80 GHz. The secondary centre is tied to VEE, which gives
 * OUT_HP and OUT_HN a DC path as the pad protection would.
 .subckt snapquad_xfmr P1 P2 CT S1 S2 VEE
-* primary, 132 pH between P1 and P2, tuned by the cascode output capacitance near 157 GHz
+* primary, 132 pH between P1 and P2, tuned by the Nx=4 cascodes' output capacitance near 145 GHz
 lp1 P1 mp1 47p
 rp1 mp1 CT 2.757
 lp2 CT mp2 47p
 rp2 mp2 P2 2.757
-* secondary, 50 pH, which holds the collector swing at fast near 0.35 V a side for 0.3 dB
-* less than the most power at slow
-ls1 S1 ms1 18p
-rs1 ms1 VEE 1.056
-ls2 VEE ms2 18p
-rs2 ms2 S2 1.056
+* secondary, 84 pH
+* It reflects a lower load than the 50 pH winding did, which with the larger buffer current
+* gives the same output at slow from a 20% smaller collector swing, so the cascodes stay under
+* 1.5 V at fast and 0 C.
+ls1 S1 ms1 30p
+rs1 ms1 VEE 1.760
+ls2 VEE ms2 30p
+rs2 ms2 S2 1.760
 * coupling, 0.49 between halves for 0.7 between the whole windings
 kp lp1 lp2 0.4
 ks ls1 ls2 0.4
@@ -71,13 +73,13 @@ rsub5 ss2 VEE 400
 .ends snapquad_xfmr
 
 * 160 GHz input match coil, one a side between CM_I or CM_Q and the buffer
-* 40 pH resonates the emitter capacitors, the coupling and the buffer pair's input capacitance
-* in series near 157 GHz, which lifts the pair's base voltage about five times over a plain
+* 37 pH resonates the emitter capacitors, the coupling and the buffer pair's input capacitance
+* in series near 160 GHz, which lifts the pair's base voltage about five times over a plain
 * 10 fF coupling.
 * Q of 12 at 80 GHz like the other coils, with its oxide and substrate at each end.
 .subckt snapquad_match_coil A B VEE
-l1 A m 40p
-r1 m B 1.676
+l1 A m 37p
+r1 m B 1.550
 coxa A sa 2f
 rsuba sa VEE 400
 coxb B sb 2f

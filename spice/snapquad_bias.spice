@@ -72,16 +72,16 @@ xc_vbe vbe vee cap_cmim w=8e-6 l=8e-6 ; 0.1 pF
 * VCAS, top of the 160 GHz cascode-base divider
 xr_vcas vcc vcas vee rppd w=2.0e-6 l=0.51e-6 b=0 ; 100, feeds the divider's 0.2 mA and the cascode base current
 
-* VBH, VCC - 0.48 V, foot of the same divider
+* VBH, VCC - 0.37 V, foot of the same divider
 * With EN low the switch pulls VBH down to a diode drop. That takes the buffer's cascode bases
-* to about 2 V, so the idle buffer pair, whose emitters sit at VEE, stays under 1.4 V at fast.
+* to about 2.1 V, so the idle buffer pair, whose emitters sit at VEE, stays under 1.45 V at fast.
 * A diode rather than a resistor keeps VBH high enough at slow that the pair, whose bases follow
 * VBN down slowly after EN falls, stays under 0.4 V base-collector forward. The switch turns on
 * about 1 ns after EN falls, once the output has decayed, so that the cascodes do not carry the
 * full output swing on lowered bases.
-xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=2.8e-6 b=0 ; 1.56k, with the foot and the divider's 0.2 mA gives 0.48 V, so the cascode bases sit 0.19 V below VCC
+xr_vbh_top vcc vbh vee rppd w=0.5e-6 l=1.7e-6 b=0 ; 1k, with the foot and the divider's 0.2 mA gives 0.37 V, so the cascode bases sit 0.16 V below VCC at fast
 xr_vbh_foot vbh vee vee rppd w=0.5e-6 l=8.962e-6 b=0 ; 4.8k
-xq_vbh_diode vbh vbh vbh_diode vee npn13G2 Nx=1 ; about 1 mA with EN low
+xq_vbh_diode vbh vbh vbh_diode vee npn13G2 Nx=1 ; about 1.6 mA with EN low
 xm_vbh_gate_up vbh_gate_rise en vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; own inverter, so the switch gate does not slow the run switch
 xr_vbh_gate vbh_gate_rise vbh_gate vee rppd w=0.5e-6 l=111e-6 b=0 ; 58k, turns the switch on about 1 ns after EN falls
 xm_vbh_gate_down vbh_gate en vee vee sg13_hv_nmos w=1u l=0.45u ng=1
