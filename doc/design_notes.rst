@@ -1274,9 +1274,9 @@ collector-emitter and 0.285 V base-collector forward
      - 1.060, 1.063 and 1.057
 
 The tune row on the collector-emitter voltage is met at fast and 0 C with 33 mV to spare, and
-the base-collector row there (0.302 V) is now set in the core at 0.13 ns rather than on the
-cascodes. The 160 GHz output gains 0.13 dB at slow. The buffer's stability margin grows, and
-power at typical rises by 11.7 mW, to 177.2 mW.
+the base-collector row there reads 0.302 V at 0.13 ns on a device other than the cascodes,
+which reach 0.285 V. The 160 GHz output gains 0.13 dB at slow. The buffer's stability margin
+grows, and power at typical rises by 11.7 mW, to 177.2 mW.
 
 Note that the raised cascode bases move the largest collector-emitter voltage of the nominal
 quad run at fast to the idle buffer pair 0.7 ns after EN falls (1.476 V at 3.70 ns), while the
