@@ -1272,10 +1272,23 @@ collector-emitter and 0.285 V base-collector forward
    * - ``signoff sim signoff/snapquad.toml stab --corner tt,slow,fast -j 1 --out build/sim/hbuf_stab_tsf``
      - mu_min at tt, slow and fast
      - 1.060, 1.063 and 1.057
+   * - ``signoff sim signoff/snapquad.toml quad --corner slow --samples 10 -j 2 --out build/sim/hbuf_quad_slow_mc``
+     - p160_dbm over ten seeds at slow
+     - -14.55 dBm (sample 10) and -14.46 dBm (sample 9), the others -13.53 to -11.81 dBm
+   * - same
+     - vce_peak_v, vbc_fwd_peak_v and t_bias_ns over ten seeds at slow
+     - 1.311 to 1.321 V, 0.348 to 0.370 V, 0.242 to 0.252 ns
+   * - same
+     - phase_err_deg, amp_spread_db and t_settle_ns over ten seeds at slow
+     - 0.49 to 2.66 deg, 0.17 to 0.46 dB, 1.16 to 1.64 ns
 
 The tune row on the collector-emitter voltage is met at fast and 0 C with 33 mV to spare, and
 the base-collector row there reads 0.302 V at 0.13 ns on a device other than the cascodes,
-which reach 0.285 V. The 160 GHz output gains 0.13 dB at slow. The buffer's stability margin
+which reach 0.285 V. The 160 GHz output gains 0.13 dB at slow with nominal devices. Over the
+ten seeds at slow its worst seed reads -14.55 dBm against -14.94 dBm in the CI run of commit
+1681e01, but two seeds now miss -14 dBm instead of one, so the p160 row stays open. A seed
+number draws different devices once instances are added or resized, so the seeds cannot be
+compared one by one. The buffer's stability margin
 grows, and power at typical rises by 11.7 mW, to 177.2 mW.
 
 Note that the raised cascode bases move the largest collector-emitter voltage of the nominal
