@@ -1286,9 +1286,9 @@ The tune row on the collector-emitter voltage is met at fast and 0 C with 33 mV 
 the base-collector row there reads 0.302 V at 0.13 ns on a device other than the cascodes,
 which reach 0.285 V. The 160 GHz output gains 0.13 dB at slow with nominal devices. Over the
 ten seeds at slow its worst seed reads -14.55 dBm against -14.94 dBm in the CI run of commit
-1681e01, but two seeds now miss -14 dBm instead of one, so the p160 row stays open. A seed
-number draws different devices once instances are added or resized, so the seeds cannot be
-compared one by one. The buffer's stability margin
+1681e01, but two seeds now miss -14 dBm instead of one, so the p160 row stays open. Sample 10 read
+-13.66 dBm or more in that CI run, so some seeds lose output with this change. Which devices
+make it lose was not found. The buffer's stability margin
 grows, and power at typical rises by 11.7 mW, to 177.2 mW.
 
 Note that the raised cascode bases move the largest collector-emitter voltage of the nominal
