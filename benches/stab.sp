@@ -8,7 +8,7 @@ snapquad buffer stability
 vcc vcc 0 {vdd}
 vbe vbe 0 {vdd-0.35}
 vcas vcas 0 {vdd}
-vbh vbh 0 {vdd-0.58}
+vbh vbh 0 {vdd-0.37}
 
 * mirror reference for VBN, with a beta helper
 iref vcc ref 0.5m
