@@ -1355,3 +1355,7 @@ only.
 The scratch bench also shows that a smaller primary, 2 x 44 pH instead of 2 x 47 pH, keeps the
 output at slow and lowers the swing at fast by another 4%. It was not tried in the whole
 circuit.
+
+The stability bench still set the cascode bases from VCC - 0.58 V, the level before the two
+VBH changes. It now uses VCC - 0.37 V, and reads mu 1.060, 1.063 and 1.057 at tt, slow and fast
+(``signoff sim signoff/snapquad.toml stab --corner tt,slow,fast --out build/sim/stab_vbh037``).
