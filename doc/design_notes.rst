@@ -1359,3 +1359,62 @@ circuit.
 The stability bench still set the cascode bases from VCC - 0.58 V, the level before the two
 VBH changes. It now uses VCC - 0.37 V, and reads mu 1.060, 1.063 and 1.057 at tt, slow and fast
 (``signoff sim signoff/snapquad.toml stab --corner tt,slow,fast --out build/sim/stab_vbh037``).
+
+Bench time over the CI budget
+-----------------------------
+
+The clean-clone CI run of commit 9928cca took 37 minutes on 8 cores, against 30. Its CPU table
+also read low, because only the recorded run of each quad deck printed its analysis time, and
+the two VTUNE search runs before it were not counted. Timed by hand on the typical deck, the
+search runs take about 40% of a quad run's CPU time. Each search run now prints its own time.
+
+Three ways to make a quad run cheaper were measured on scratch clones of commit 1c204b4 at
+typical with nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points
+     - CPU of the recorded run
+     - f_ghz
+   * - as built, 0.2 ps steps, noise held 0.5 ps (CI run of commit 9928cca)
+     - 21985
+     - 173 s
+     - 80.135
+   * - 0.25 ps or 0.5 ps steps
+     - 44839 and 44183
+     - 230 and 235 s
+     - 80.025
+   * - noise held 1 ps, 0.2 ps steps
+     - 32908
+     - 200 s
+     - 80.024
+   * - noise held 2 ps, 0.25 ps steps
+     - 26417
+     - 194 s
+     - 80.065
+   * - 0.1 ps steps
+     - 59229
+     - 288 s
+     - 80.010
+   * - the KLU solver (``.options klu``)
+     - 21982
+     - 123 s
+     - 80.135
+
+The scratch runs shared the machine with other runs, so their CPU times compare within a few
+percent only. Longer steps gave more time points, not fewer, because the noise sources put a breakpoint every
+0.5 ps and the step after each breakpoint restarts small. A held-noise step of 1 or 2 ps did not
+help either. The KLU solver gave the same figures to five digits (VTUNE 1.27005 V,
+80.1347 GHz, 0.05599 degrees, -8.1744 dBm) in 29% less CPU at typical and 39% less at fast.
+The benches now run on KLU. ngspice 45 has no noise analysis with KLU, so the phase-noise bench
+switches to Sparse for its `.noise` line, and reads the same tank noise as before
+(4.833e-22 against 4.834e-22 A2/Hz). The tune, skew, stability and core benches read the same
+figures on KLU as on Sparse (``build/sim/klu_tune_tt0``, ``klu_skew``, ``klu_stab`` and
+``klu_core``).
+
+The 0.1 ps run reads 0.125 GHz lower than the 0.2 ps bench, so the bench's frequencies carry
+about +0.15% of integration error, which the tune rows' margins of about 0.4 GHz absorb. The
+same run reached the settled phases 0.65 ns sooner at typical, so the 0.2 ps bench is the
+slower of the two in start-up.
