@@ -1187,3 +1187,181 @@ After EN falls at 3.0 ns the outputs still carry 14 mV 0.7 ns later and the supp
 near 43 mA, which is the off_settle row's miss seen in the waveform. The largest
 collector-emitter voltage of the run, 1.387 V, comes with EN low before the first edge, and in
 operation the peaks stay near 1.28 V.
+
+Whole circuit on the extracted core
+-----------------------------------
+
+The whole circuit in ``signoff/snapquad.toml`` runs on the drawn core's extraction, and the
+seven estimated wire loads on the core's nets (the four bases, P, CM_I and CM_Q) are gone from
+``spice/snapquad.spice``. Magic writes each ring cell of w=11.25 um and ng=10 as ten
+single-finger devices of 1.125 um, 400 in all, and puts the whole shared diffusion's area and
+perimeter on one finger per element. Simulated that way, each finger gets the gate capacitance
+and gate resistance of a one-finger RF device, and the Drawn core section of the README gives
+about 41 CPU minutes for one quad run on it.
+``layout/merge_fingers.py`` (``make pex-merged``, after ``make pex``) therefore reads Magic's
+netlist and writes ``build/extracted/snapquad_core_merged.spice``. Parallel single fingers with
+the same four nets, model, length and finger width are merged in tens into devices of w=11.25 um
+and ng=10. Their junction areas and perimeters are summed over each shared diffusion and spread
+evenly over its merged devices, so the drawn totals are kept and no device is left with as=0,
+for which the kit's model would compute areas of its own. Every parasitic capacitor and every
+other device is kept as extracted, and any set that is not a whole number of devices is kept as
+it is and printed. On the core it merges all eight sets of 50 fingers into 40 devices and keeps
+526 capacitors. The configuration names the merged netlist as the core's ``extracted`` netlist,
+and signoff matches it against the schematic before each run. ``make signoff`` builds it.
+
+Every run below is at nominal devices. The schematic figures are those of the CI run of commit
+1681e01 (the Results table of the README), and for the nominal quad run at tt the tt row of the
+crossed corners on the same commit. Both have 3 fF of estimated wire at each base.
+
+.. list-table:: Core bench at tt, VTUNE 1.1 V, each base
+   :header-rows: 1
+
+   * - Core netlist
+     - Run
+     - Capacitance
+     - Conductance
+   * - Schematic, no wire load
+     - ``build/sim/pex_core_schematic_tt``
+     - 46.48 fF
+     - 2.076 mS
+   * - Merged
+     - ``build/sim/pex_core_merged_tt``
+     - 58.77 to 58.81 fF
+     - -0.991 to -1.003 mS
+   * - Magic's single fingers
+     - ``build/sim/pex_core_magic_tt``
+     - 65.78 to 65.82 fF
+     - -0.773 to -0.784 mS
+
+The runs are ``signoff sim signoff/snapquad_core.toml core --corner tt`` on Magic's netlist,
+with ``--schematic`` for the schematic, and on a scratch copy of that configuration under
+``build/configs/`` that names the merged netlist. The merge takes 7.0 fF off each base. The
+drawn core still adds 12.3 fF at each base over its schematic, or 9.3 fF over the schematic with
+its estimated wire, and its bases present about 3 mS less conductance. The four bases agree
+within 0.041 fF on both extractions.
+
+.. list-table:: Quad runs, ``signoff sim signoff/snapquad.toml quad --corner tt,slow,fast --samples 0 -j 2 --out build/sim/pex_quad``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_ghz (vtune_v)
+     - 78.95 (1.258 V)
+     - 78.97 (0.500 V)
+     - 79.42 (1.621 V)
+   * - Schematic
+     - 80.13 (1.27 V)
+     - 79.86 (1.19 V)
+     - 79.91 (1.39 V)
+   * - phase_err_deg
+     - 0.074 (+0.018)
+     - 0.063 (+0.008)
+     - 0.062 (+0.008)
+   * - p160_dbm
+     - -6.43 (+1.8 on -8.2)
+     - -10.42
+     - -4.56
+   * - t_settle_ns
+     - 0.81 (-0.28 on 1.09)
+     - 1.06
+     - 0.73
+   * - vce_peak_v
+     - 1.387 (0.000)
+     - 1.313
+     - 1.467
+   * - vbc_fwd_peak_v
+     - 0.323 (0.000)
+     - 0.359
+     - 0.296
+   * - h2_dbc
+     - -21.9 (+4.2)
+     - -24.2 (+4.1)
+     - -19.75 (+4.0)
+   * - CPU time
+     - 3.22 min
+     - 3.24 min
+     - 3.48 min
+
+The README gives the schematic's p160_dbm, t_settle_ns, vce_peak_v and vbc_fwd_peak_v at slow
+and fast only as ranges over ten seeds (-14.9 to -12.1 and -7.5 to -5.2 dBm, 1.16 to 1.65 ns at
+slow, 1.328 and 1.496 V, 0.370 and 0.306 V at worst), and the nominal extracted figures lie
+inside or above them. The three quad runs took 9.9 CPU minutes in all, the VTUNE search runs
+included.
+
+.. list-table:: Tune and skew runs
+   :header-rows: 1
+
+   * - Run
+     - Extracted core
+     - Schematic
+   * - ``tune --corner fast --at temp=0``, ``build/sim/pex_tune_fast_0``
+     - 80.02 to 82.59 GHz, vce_peak_v 1.618
+     - 78.3 to 86.5 GHz, 1.606
+   * - ``tune --corner slow --at temp=85``, ``build/sim/pex_tune_slow_85``
+     - 75.42 to 77.70 GHz
+     - 73.6 to 81.4 GHz
+   * - ``skew --corner tt``, ``build/sim/pex_skew_tt``
+     - 2.43 deg at 1.00 V
+     - 1.53 deg
+
+The tune runs took 4.6 and 3.0 CPU minutes and the skew run 3.1. On the extracted core the
+function rows, the skew row, the device-voltage rows and the 160 GHz output hold at nominal
+devices. The quad band
+misses at tt (78.95 GHz) and at slow (78.97 GHz, with VTUNE at its 0.5 V end), h2_outputs misses
+at fast (-19.75 dBc against -20), tune_low misses at fast and 0 C (80.02 GHz against 79.0) and
+tune_high at slow and 85 C (77.70 GHz against 81.0). The tuning range
+has shrunk from 8.2 to 2.6 GHz at fast and 0 C and from 7.8 to 2.3 GHz at slow and 85 C. The mismatch rows, the model bench and the other tune
+conditions were not run on the extracted core.
+
+The tank bench (``signoff sim signoff/snapquad.toml tank --corner tt``) shows where the band
+went. Its core share at VTUNE 0.5 and 1.7 V reads 59.97 and 77.94 fF on the schematic
+(``build/sim/pex_tank_schematic_tt``) but 70.42 and 75.88 fF on the merged extraction
+(``build/sim/pex_tank_tt``). The layout adds 10.5 fF at the high end of the band, and the
+ring's swing over VTUNE falls from 18.0 to 5.5 fF, which lifts the low end. Scratch copies of the
+configuration under ``build/configs/`` separate the causes:
+
+.. list-table:: Core share of the tank at tt
+   :header-rows: 1
+
+   * - Core netlist
+     - Run
+     - VTUNE 0.5 V
+     - VTUNE 1.7 V
+   * - Schematic
+     - ``build/sim/pex_tank_schematic_tt``
+     - 59.97 fF
+     - 77.94 fF
+   * - Merged
+     - ``build/sim/pex_tank_tt``
+     - 70.42 fF
+     - 75.88 fF
+   * - Merged, no areas on the ring cells
+     - ``build/sim/pex_tank_variant_noareas_tt``
+     - 70.42 fF
+     - 75.88 fF
+   * - Merged, gate-to-well wiring removed
+     - ``build/sim/pex_tank_nogatewell_tt``
+     - 63.55 fF
+     - 69.43 fF
+   * - Merged, pre_layout=1 on the ring cells
+     - ``build/sim/pex_tank_variant_prelayout1_tt``
+     - 82.63 fF
+     - 98.11 fF
+   * - Magic's single fingers
+     - ``build/sim/pex_tank_magic_tt``
+     - 81.60 fF
+     - 96.06 fF
+
+Magic writes pre_layout=0 on every ring finger, which tells the kit's model that the
+extraction holds the gate's overlap and fringe. In the kit's RF parameter set the charge-length
+offset dlq, the overlap lov and the fringe cfrw depend on pre_layout, and dlq also on whether
+the device has fewer than three fingers. At the ring's 0.13 um length and ng=10, pre_layout=0
+leaves only a third of the schematic's capacitance swing, while one-finger devices and ng=10
+devices with pre_layout=1 keep most of it. The extracted gate-to-well wiring (12.1 fF on each
+group) is fixed capacitance and moves both ends by 6.4 to 6.9 fF. The junction areas have no
+effect, because every ring cell has its drain, source and bulk on the well. The merge keeps
+pre_layout=0 as Magic wrote it. Which of these settings describes the drawn cell must be
+settled on the kit's model before the band can be judged on the extracted core, so no circuit
+was changed for the missed rows.
