@@ -1312,8 +1312,11 @@ devices. The quad band
 misses at tt (78.95 GHz) and at slow (78.97 GHz, with VTUNE at its 0.5 V end), h2_outputs misses
 at fast (-19.75 dBc against -20), tune_low misses at fast and 0 C (80.02 GHz against 79.0) and
 tune_high at slow and 85 C (77.70 GHz against 81.0). The tuning range
-has shrunk from 8.2 to 2.6 GHz at fast and 0 C and from 7.8 to 2.3 GHz at slow and 85 C. The mismatch rows, the model bench and the other tune
-conditions were not run on the extracted core.
+has shrunk from 8.2 to 2.6 GHz at fast and 0 C and from 7.8 to 2.3 GHz at slow and 85 C. The model bench at tt (``signoff sim signoff/snapquad.toml model --corner tt
+--out build/sim/pex_model_tt``, 12.3 CPU minutes) meets model_freq (0.020%, against 0.17% on the
+schematic) but its tuning curve spans 77.88 to 80.33 GHz (75.9 to 84.0 GHz on the schematic),
+so model_tune_high misses. The mismatch rows and the other four tune conditions were not run on
+the extracted core.
 
 The tank bench (``signoff sim signoff/snapquad.toml tank --corner tt``) shows where the band
 went. Its core share at VTUNE 0.5 and 1.7 V reads 59.97 and 77.94 fF on the schematic
@@ -1365,3 +1368,11 @@ effect, because every ring cell has its drain, source and bulk on the well. The 
 pre_layout=0 as Magic wrote it. Which of these settings describes the drawn cell must be
 settled on the kit's model before the band can be judged on the extracted core, so no circuit
 was changed for the missed rows.
+
+The two circuit faults in ``signoff/snapquad.toml`` (sense_ring_lagging and ring_well_on_vgv)
+patch the schematics of the core and of its ring element only. With the core on its extraction,
+signoff refuses the merged netlist as an extraction of the patched cell, so the row gives no
+value and the fault is not caught. This was seen with ``signoff sim signoff/snapquad.toml quad
+--corner tt --samples 0`` in a patched scratch copy under ``build/faultcopy``. Both faults need
+the same slip in the layout scripts, with a build step that remakes the merged netlist, before
+they can be caught on the extracted core.
