@@ -1196,8 +1196,8 @@ seven estimated wire loads on the core's nets (the four bases, P, CM_I and CM_Q)
 ``spice/snapquad.spice``. Magic writes each ring cell of w=11.25 um and ng=10 as ten
 single-finger devices of 1.125 um, 400 in all, and puts the whole shared diffusion's area and
 perimeter on one finger per element. Simulated that way, each finger gets the gate capacitance
-and gate resistance of a one-finger RF device, and the Drawn core section of the README gives
-about 41 CPU minutes for one quad run on it.
+and gate resistance of a one-finger RF device, and one quad run on it takes about 41 CPU
+minutes (snapquad overview, Drawn core).
 ``layout/merge_fingers.py`` (``make pex-merged``, after ``make pex``) therefore reads Magic's
 netlist and writes ``build/extracted/snapquad_core_merged.spice``. Parallel single fingers with
 the same four nets, model, length and finger width are merged in tens into devices of w=11.25 um
@@ -1210,7 +1210,7 @@ it is and printed. On the core it merges all eight sets of 50 fingers into 40 de
 and signoff matches it against the schematic before each run. ``make signoff`` builds it.
 
 Every run below is at nominal devices. The schematic figures are those of the CI run of commit
-1681e01 (the Results table of the README), and for the nominal quad run at tt the tt row of the
+1681e01 (snapquad overview, Results), and for the nominal quad run at tt the tt row of the
 crossed corners on the same commit. Both have 3 fF of estimated wire at each base.
 
 .. list-table:: Core bench at tt, VTUNE 1.1 V, each base
@@ -1284,7 +1284,7 @@ within 0.041 fF on both extractions.
      - 3.24 min
      - 3.48 min
 
-The README gives the schematic's p160_dbm, t_settle_ns, vce_peak_v and vbc_fwd_peak_v at slow
+The overview gives the schematic's p160_dbm, t_settle_ns, vce_peak_v and vbc_fwd_peak_v at slow
 and fast only as ranges over ten seeds (-14.9 to -12.1 and -7.5 to -5.2 dBm, 1.16 to 1.65 ns at
 slow, 1.328 and 1.496 V, 0.370 and 0.306 V at worst), and the nominal extracted figures lie
 inside or above them. The three quad runs took 9.9 CPU minutes in all, the VTUNE search runs
