@@ -38,7 +38,7 @@ benches/stress_save.inc benches/stress_vectors.inc: benches/stress.py $(wildcard
 extractor-test:
 	PYTHONPATH=$(PYDEPS) $(PYTHON) -m pytest -v tests
 
-signoff: stress layout pex-merged
+signoff: stress layout
 	status=0; \
 	signoff run $(CORE_CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
 	signoff run $(CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
@@ -71,7 +71,7 @@ drc lvs: layout
 pex: layout
 	signoff extract $(CORE_CONFIG) snapquad_core
 
-# Magic's netlist with the ring's single fingers merged back to ng=10, which the whole circuit runs on
+# Magic's netlist with the ring's single fingers merged back to ng=10
 pex-merged: pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/snapquad_core.spice build/extracted/snapquad_core_merged.spice
 

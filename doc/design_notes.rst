@@ -1422,9 +1422,10 @@ slower of the two in start-up.
 Whole circuit on the extracted core
 -----------------------------------
 
-The whole circuit in ``signoff/snapquad.toml`` runs on the drawn core's extraction, and the
-seven estimated wire loads on the core's nets (the four bases, P, CM_I and CM_Q) are gone from
-``spice/snapquad.spice``. Magic writes each ring cell of w=11.25 um and ng=10 as ten
+For the runs below, commit 92b3854 put the whole circuit of ``signoff/snapquad.toml`` on the
+drawn core's extraction and took the seven estimated wire loads on the core's nets (the four
+bases, P, CM_I and CM_Q) out of ``spice/snapquad.spice``. Its circuits are those of commit
+1681e01. Magic writes each ring cell of w=11.25 um and ng=10 as ten
 single-finger devices of 1.125 um, 400 in all, and puts the whole shared diffusion's area and
 perimeter on one finger per element. Simulated that way, each finger gets the gate capacitance
 and gate resistance of a one-finger RF device, and one quad run on it takes about 41 CPU
@@ -1437,8 +1438,8 @@ evenly over its merged devices, so the drawn totals are kept and no device is le
 for which the kit's model would compute areas of its own. Every parasitic capacitor and every
 other device is kept as extracted, and any set that is not a whole number of devices is kept as
 it is and printed. On the core it merges all eight sets of 50 fingers into 40 devices and keeps
-526 capacitors. The configuration names the merged netlist as the core's ``extracted`` netlist,
-and signoff matches it against the schematic before each run. ``make signoff`` builds it.
+526 capacitors. The configuration of that commit named the merged netlist as the core's
+``extracted`` netlist, and signoff matched it against the schematic before each run.
 
 Every run below is at nominal devices. The schematic figures are those of the CI run of commit
 1681e01 (snapquad overview, Results), and for the nominal quad run at tt the tt row of the
@@ -1607,3 +1608,9 @@ value and the fault is not caught. This was seen with ``signoff sim signoff/snap
 --corner tt --samples 0`` in a patched scratch copy under ``build/faultcopy``. Both faults need
 the same slip in the layout scripts, with a build step that remakes the merged netlist, before
 they can be caught on the extracted core.
+
+The configuration was then put back on the core's schematic with its estimated wire loads, and
+``make pex-merged`` stays as a target of its own. Two things must come first. The band on the
+extracted core turns on the kit's pre_layout and finger-count terms, which no run here has
+settled, and the two circuit faults need their layout slips. The item stands in
+``signoff/pending``.
