@@ -1104,7 +1104,10 @@ band with the VTUNE that its own search finds, starts within 1.73 ns and keeps b
 stable (mu 1.039 at worst). The 160 GHz output misses -14 dBm with slow transistors and fast
 passives (-15.0 dBm). There the transistors give the least second harmonic, while the smaller
 capacitors move the input match's resonance up and away from 160 GHz. The case is listed in
-``signoff/pending`` until the match is centred for it.
+``signoff/pending`` until the match is centred for it. With the larger buffer pair and the lower reflected load
+(see "Smaller collector swing in the 160 GHz buffer"), ``make crossings`` on commit 1561744
+reads -14.99 dBm there and meets every other crossing row: 79.34 to 80.65 GHz, start-up within
+1.75 ns, 1.471 V, 0.355 V and mu 1.056 at worst.
 
 A scratch clone with the VBH top resistor cut further, from 1.56 to 1.2 kohm, raised the cascode
 bases again. The tune bench at fast and 0 C then read 1.585 V of collector-emitter voltage but

@@ -176,8 +176,9 @@ fixed once more. The status column gives the state at the signoff run named in t
      - blocker
      - Larger couplings with a resonant input match and more hbuf gain; the tank coils'
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
-     - p160 over ten seeds at every corner; stab. Open: -14.94 dBm on slow sample 9, and
-       -15.0 dBm in the crossed corner with slow transistors and fast passives; stab met.
+     - p160 over ten seeds at every corner; stab. Open: -14.55 dBm on slow sample 10 and
+       -14.46 dBm on slow sample 9 in the signoff run of commit 1561744, and -14.99 dBm in the
+       crossed corner with slow transistors and fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
      - major
@@ -191,8 +192,10 @@ fixed once more. The status column gives the state at the signoff run named in t
        cap_rfcmim fit, on the inner node; the tank-side plate is the top plate. The ring is
        drawn inside the core and extracted.
      - tune at every corner; the extracted core's configuration. The core's configuration
-       passes; the whole circuit has not been run on the extracted core (listed as a tool
-       item in ``signoff/pending``).
+       passes. The whole circuit ran on the extracted core with the ring's fingers merged
+       (commit 92b3854), where the ring keeps 5.5 of its 18.0 fF tuning swing under the kit's
+       pre_layout=0 and the band rows miss; the configuration still runs the schematic
+       (listed in ``signoff/pending``).
    * - R2-6
      - A varactor ring sized at its high-capacitance end is too weak at its low end.
      - major

@@ -135,6 +135,7 @@ make layout   # build/snapquad_var.gds and build/snapquad_core.gds
 make drc      # the kit's DRC decks, through signoff
 make lvs      # against spice/snapquad_core.spice and spice/snapquad_var.spice
 make pex      # build/extracted/snapquad_core.spice, capacitance only
+make pex-merged  # the same with the ring's fingers merged to ng=10
 ```
 
 `signoff/snapquad_core.toml` signs off the drawn core and its ring element: DRC, LVS,
@@ -154,9 +155,15 @@ the four halves must agree within 0.2 fF, because 1 fF at one base moves its pai
 | VCC | TopMetal2 | outer ring |
 
 The whole circuit in `signoff/snapquad.toml` still runs on the schematic of the core. Magic
-extracts each multi-finger pmos of the ring as single fingers, which adds about 12 fF at each
-base, and one quad run on that netlist takes about 41 CPU minutes. The n-well junction of the
-ring element is in neither the MOS model nor the extraction. Both stand in `signoff/pending`.
+extracts each multi-finger pmos of the ring as single fingers, and one quad run on that netlist
+takes about 41 CPU minutes. `make pex-merged` writes `build/extracted/snapquad_core_merged.spice`,
+the same netlist with the ring's fingers merged back to ng=10, on which a quad run takes about
+3.3 CPU minutes. On it the drawn core adds about 9 fF at each base over the schematic's wire
+estimate, and the ring keeps only 5.5 of its 18 fF tuning swing, through the terms of the
+kit's RF model that follow pre_layout=0 at ten fingers. The band rows then miss
+(design notes, "Whole circuit on the extracted core"). Which model setting describes the drawn
+ring is not settled. The n-well junction of the ring element is in neither the MOS model nor
+the extraction. Both stand in `signoff/pending`.
 
 ## Layout of the repository
 
