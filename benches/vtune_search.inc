@@ -1,13 +1,15 @@
 * VTUNE search, shared by the quad and pnoise benches
 * Set f_aim first. Two short kicked runs and a secant step, clamped to 0.5 to 1.7 V, leave
-* vtune_found.
+* vtune_found. The second run steps toward f_aim, so that the secant interpolates. The tuning
+* curve is flat from 0.5 to 1.1 V and steep from 1.1 to 1.4 V, so a secant taken on the flat
+* part alone overshoots.
 let vtune_try = vector(2)
 let f_try = vector(2)
 let vtune_try[0] = 1.1
 let step = 0
 while step < 2
   if step = 1
-    if f_try[0] > 80e9
+    if f_try[0] > f_aim
       let vtune_try[1] = 1.4
     else
       let vtune_try[1] = 0.8

@@ -1617,3 +1617,15 @@ The configuration was then put back on the core's schematic with its estimated w
 extracted core turns on the kit's pre_layout and finger-count terms, which no run here has
 settled, and the two circuit faults need their layout slips. The item stands in
 ``signoff/pending``.
+
+VTUNE search landing on the steep part of the band
+--------------------------------------------------
+
+In the signoff run of commit 1561744 slow sample 10 ran at 75.53 GHz with VTUNE 1.404 V, while
+the other slow samples found 1.175 to 1.205 V and ran at 79.69 to 80.17 GHz. Its 160 GHz output
+read -14.55 dBm, the worst of the run, because 151 GHz lies off the input match. Its first
+search run read 80.00 GHz at 1.1 V. The search chose its second point by comparing with 80 GHz
+rather than with its aim of 78.9 GHz, so it stepped to 0.8 V (81.08 GHz) on the flat part of the
+tuning curve, and the secant through the two points (-3.6 GHz/V) carried VTUNE across the steep
+part between 1.1 and 1.4 V. The second point is now chosen toward the aim, so the two points
+bracket it and the secant interpolates.
