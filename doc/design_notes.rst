@@ -1628,4 +1628,5 @@ search run read 80.00 GHz at 1.1 V. The search chose its second point by compari
 rather than with its aim of 78.9 GHz, so it stepped to 0.8 V (81.08 GHz) on the flat part of the
 tuning curve, and the secant through the two points (-3.6 GHz/V) carried VTUNE across the steep
 part between 1.1 and 1.4 V. The second point is now chosen toward the aim, so the two points
-bracket it and the secant interpolates.
+bracket it and the secant interpolates. In the CI run of commit d4d1e73 the same sample finds 1.169 V and reads
+-12.06 dBm, and no other run of the quad, skew or phase-noise benches moved.

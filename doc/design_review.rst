@@ -176,9 +176,9 @@ fixed once more. The status column gives the state at the signoff run named in t
      - blocker
      - Larger couplings with a resonant input match and more hbuf gain; the tank coils'
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
-     - p160 over ten seeds at every corner; stab. Open: -14.55 dBm on slow sample 10 and
-       -14.46 dBm on slow sample 9 in the signoff run of commit 1561744, and -14.99 dBm in the
-       crossed corner with slow transistors and fast passives; stab met.
+     - p160 over ten seeds at every corner; stab. Open: -14.46 dBm on slow sample 9 in the CI
+       run of commit d4d1e73, and -14.99 dBm in the crossed corner with slow transistors and
+       fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
      - major
