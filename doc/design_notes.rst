@@ -1422,6 +1422,10 @@ about +0.15% of integration error, which the tune rows' margins of about 0.4 GHz
 same run reached the settled phases 0.65 ns sooner at typical, so the 0.2 ps bench is the
 slower of the two in start-up.
 
+The clean-clone run of ``.ci/run`` on commit f93f86a took 26.5 minutes on 8 cores, with
+167 CPU minutes of benches counted the new way. Its longest quad run took 4.0 CPU minutes and
+its longest tune run 6.3.
+
 Whole circuit on the extracted core
 -----------------------------------
 

@@ -99,8 +99,9 @@ Findings of the first review
      - The serial run time of the benches exceeds the CI budget.
      - major
      - Small kicks for tune, 0.2 ps steps, one thread a run, eight runs at once.
-     - The CI log prints each bench's CPU time: 190 CPU minutes of benches and about an
-       hour on 8 cores in the clean-clone run of 1681e01, past the 40 minute ceiling.
+     - The CI log prints each bench's CPU time, the VTUNE search runs included: 167 CPU
+       minutes of benches and 26.5 minutes on 8 cores in the clean-clone run of f93f86a, with
+       the benches on ngspice's KLU solver.
 
 Findings of the second review
 -----------------------------

@@ -32,50 +32,46 @@ ring added for tuning.
 
 ## Results
 
-The figures below are from the run of `.ci/run` in a clean clone of commit 1681e01 (the
-circuits, benches and configurations as they stand; later commits change only documents and
-`signoff/pending`). Every figure is from the schematic netlists except the core row, which is
-from the extracted core, and the model rows, which compare the SystemVerilog model with the
-transistors. Mismatch rows cover ten fixed seeds at each corner. Open rows stand in
-`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run. A
-second run in a clean clone of commit cfed1fa, after the open-row list was corrected, gave the
-same figures and ended `SIGNOFF OPEN` with exit code 0.
+The figures below are from the run of `.ci/run` in a clean clone of commit f93f86a. Every figure
+is from the schematic netlists except the core row, which is from the extracted core, and the
+model rows, which compare the SystemVerilog model with the transistors. Mismatch rows cover ten
+fixed seeds at each corner. Open rows stand in `signoff/pending`, and `doc/datasheet.rst` has the
+full tables and curves of the same run.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.13 GHz (1.27 V) | 79.86 GHz (1.19 V) | 79.91 GHz (1.39 V) |
-| Phase error, nominal devices | at most 3 deg | 0.056 | 0.055 | 0.054 |
-| Phase error, ten seeds | at most 3 deg | 0.56 to 2.50 | 0.34 to 2.67 | 0.65 to 2.38 |
-| Amplitude spread, ten seeds | at most 0.6 dB | 0.14 to 0.44 | 0.16 to 0.46 | 0.08 to 0.44 |
-| 160 GHz output, ten seeds | at least -14 dBm | -10.2 to -7.8 | -14.9 to -12.1 | -7.5 to -5.2 |
-| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.16 to 1.65 | |
-| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.400 | 1.328 | 1.496 |
+| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.16 GHz (1.27 V) | 79.80 GHz (1.19 V) | 80.00 GHz (1.38 V) |
+| Phase error, nominal devices | at most 3 deg | 0.050 | 0.068 | 0.053 |
+| Phase error, ten seeds | at most 3 deg | 0.53 to 2.50 | 0.34 to 2.66 | 0.68 to 2.38 |
+| Amplitude spread, ten seeds | at most 0.6 dB | 0.14 to 0.43 | 0.16 to 0.46 | 0.08 to 0.43 |
+| 160 GHz output, ten seeds | at least -14 dBm | -9.7 to -7.8 | -14.5 to -11.8 | -7.0 to -5.4 |
+| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.16 to 1.64 | |
+| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.400 | 1.321 | 1.496 |
 | Peak base-collector forward voltage, ten seeds | at most 0.4 V | 0.333 | 0.370 | 0.306 |
 | Turn-off (off_settle) | at most 0.5 ns | 0.68 | 0.68 | 0.68 |
-| Supply power, nominal devices | at most 220 mW at typical | 165.5 mW | 152.9 mW | 179.1 mW |
-| Second harmonic at the outputs | at most -20 dBc | -26.1 | -28.3 | -23.8 |
-| Bias settling after EN | at most 0.3 ns | 0.236 | 0.252 | 0.262 |
-| Stability factor, both buffers | at least 1 | 1.039 | 1.041 | 1.040 |
-| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -98.7 | -99.2 | -98.1 |
+| Supply power, nominal devices | at most 220 mW at typical | 177.2 mW | 163.5 mW | 191.7 mW |
+| Second harmonic at the outputs | at most -20 dBc | -26.1 | -28.5 | -23.8 |
+| Bias settling after EN | at most 0.3 ns | 0.234 | 0.249 | 0.260 |
+| Stability factor, both buffers | at least 1 | 1.060 | 1.063 | 1.057 |
+| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.1 | -99.1 | -98.9 |
 | Base capacitance spread, extracted core | at most 0.2 fF | 0.038 | 0.043 | 0.038 |
 
 | Tune bench | 0 C | 85 C |
 |---|---|---|
 | Typical | 76.2 to 84.2 GHz | 75.5 to 83.7 GHz |
 | Slow | 74.4 to 82.1 GHz | 73.6 to 81.4 GHz |
-| Fast | 78.3 to 86.5 GHz | 77.7 to 86.2 GHz |
+| Fast | 78.3 to 86.4 GHz | 77.6 to 86.2 GHz |
 
-The tuning slope keeps its sign at every point. The skew bench reads 1.53 degrees of I/Q error
-at the searched VTUNE, 1.91 at 0.5 V and 1.22 at 1.7 V (limit 2.8). The model's frequency
-agrees with the transistors within 0.17% at five tuning voltages, and its tuning curve spans
-75.9 to 84.0 GHz at typical. Three rows miss: the 160 GHz output on one slow seed
-(-14.9 dBm), the turn-off time (0.68 ns everywhere) and the collector-emitter voltage of the
-160 GHz buffer's cascodes in the tune runs at fast and 0 C (1.606 V). The peak collector-emitter
-voltage at fast over the quad runs, 1.496 V, is met by 4 mV only. The phase error at slow
-met its row in this run on a new set of draws (the bias block's added devices move every later
-draw); on the earlier draws sample 7 read 3.62 degrees, and the mechanism behind it is still in
-the circuit (see the design notes). The phase-noise row is a Leeson estimate from `.noise` and
-the idle tank's Q, not a periodic noise analysis.
+The tuning slope keeps its sign at every point, and the peak collector-emitter voltage over the
+tuning points is 1.467 V at fast and 0 C. The skew bench reads 1.52 degrees of I/Q error at the
+searched VTUNE, 1.90 at 0.5 V and 1.21 at 1.7 V (limit 2.8). The model's frequency agrees with
+the transistors within 0.17% at five tuning voltages, and its tuning curve spans 75.9 to
+84.0 GHz at typical. Two rows miss: the 160 GHz output on slow sample 9 (-14.46 dBm) and the
+turn-off time (0.68 ns everywhere). Slow sample 9 also has the smallest 80 GHz outputs of its
+corner (23.8 mV against 25.6 to 27.1 mV) while its VBN and supply current lie inside the spread
+of the other samples. The peak collector-emitter voltage at fast over the quad runs, 1.496 V,
+is met by 4 mV only. The phase-noise row is a Leeson estimate from `.noise` and the idle tank's
+Q, not a periodic noise analysis.
 
 ## Pins
 
@@ -113,6 +109,14 @@ The quad bench finds VTUNE for 80 GHz itself, as a PLL would: two short runs wit
 and a secant step, before the recorded run (its `vtune_v`). The tank coils' coupling comes from
 `spice/coils.py`, a partial-inductance calculation over the planned spiral, which writes
 `spice/coils.spice`.
+
+`.ci/run` is the project's CI. It checks that signoff, ngspice, Icarus Verilog, Verilator, make
+and Python 3 are installed, installs pytest 8.3.4 and NumPy 2.4.6 into `build/pydeps`, runs
+`make test` and prints each bench's CPU time, the VTUNE search runs included. The benches run on
+ngspice's KLU solver, and the phase-noise bench switches to Sparse for its noise analysis, which
+KLU lacks. The run of commit f93f86a in a clean clone took 26.5 minutes on 8 cores, with
+167 CPU minutes of benches. Its longest quad run took 4.0 CPU minutes, its longest tune run 6.3
+and the model bench 10.7.
 
 ## Drawn core
 
