@@ -1622,6 +1622,15 @@ extracted core turns on the kit's pre_layout and finger-count terms, which no ru
 settled, and the two circuit faults need their layout slips. The item stands in
 ``signoff/pending``.
 
+The kit's multi-finger scaling in RF mode is itself disputed upstream. A pull request to the
+IHP Open PDK, "Fix bug in RF MOS model geometry scaling" (closed unmerged), reports that
+rfmode=1 devices with several fingers behave unlike the same fingers in parallel and proposes
+to pass every finger as a multiplier. The reply in that thread holds that the PSP model takes
+its finger count and its multiplier separately by design. The ring uses rfmode=1 at ng=10 in
+the schematic, so its tuning swing rests on the same terms, and a test of the kit's ring cell
+against one-finger devices in parallel at both pre_layout values would settle which description
+to sign off on.
+
 VTUNE search landing on the steep part of the band
 --------------------------------------------------
 
