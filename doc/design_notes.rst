@@ -1631,6 +1631,40 @@ the schematic, so its tuning swing rests on the same terms, and a test of the ki
 against one-finger devices in parallel at both pre_layout values would settle which description
 to sign off on.
 
+A scratch deck of one cell group (50 fingers of 1.125 um at 0.13 um, rfmode=1, gate at 0.88 V
+with a small-signal source, drain, source and bulk on the well) read the capacitance at 80 GHz
+in the four descriptions, at typical and 27 C.
+
+.. list-table:: One ring cell group, gate to well at 80 GHz
+   :header-rows: 1
+
+   * - Description
+     - Well at 0.5 V
+     - 1.1 V
+     - 1.7 V
+   * - Five devices of ng=10, pre_layout=1 (the schematic)
+     - 59.9 fF
+     - 67.1 fF
+     - 94.1 fF
+   * - Five devices of ng=10, pre_layout=0 (the merged extraction)
+     - 38.7 fF
+     - 43.2 fF
+     - 49.0 fF
+   * - Fifty devices of ng=1, pre_layout=1
+     - 105.2 fF
+     - 109.5 fF
+     - 159.1 fF
+   * - Fifty devices of ng=1, pre_layout=0 (Magic's fingers)
+     - 61.1 fF
+     - 63.6 fF
+     - 92.7 fF
+
+The same drawn fingers span 39 to 159 fF depending on how the kit's model is called, and the
+schematic's description sits between the one-finger ones. The ring's tuning and the band on the
+extracted core therefore hang on a model question that the kit does not settle, and a measured
+C-V of the cell (or the kit's owner's word on the RF wrappers) is needed before the band can be
+trusted to better than these spreads.
+
 VTUNE search landing on the steep part of the band
 --------------------------------------------------
 
