@@ -1660,7 +1660,7 @@ in the four descriptions, at typical and 27 C.
      - 92.7 fF
 
 The same drawn fingers span 39 to 159 fF depending on how the kit's model is called, and the
-schematic's description sits between the one-finger ones. The ring's tuning and the band on the
+schematic's description lies near the one-finger description with pre_layout=0. The ring's tuning and the band on the
 extracted core therefore hang on a model question that the kit does not settle, and a measured
 C-V of the cell (or the kit's owner's word on the RF wrappers) is needed before the band can be
 trusted to better than these spreads.
