@@ -90,10 +90,12 @@ def main():
     # therefore pooled over every merged set with the same drain, source and bulk and spread
     # evenly over the merged devices, which keeps the drawn totals.
     pools = OrderedDict()
+    pool_of = {}
     for key, groups in merged.items():
         model, nets, length, width, others = key
         diffusion = (model, nets[0], nets[2], nets[3], length, width)
         pool = pools.setdefault(diffusion, {"devices": 0, **{name: 0.0 for name in JUNCTIONS}})
+        pool_of[key] = pool
         pool["devices"] += len(groups)
         for group in groups:
             for index in group:
@@ -105,7 +107,7 @@ def main():
     dropped = set()
     for key, groups in merged.items():
         model, nets, length, width, others = key
-        pool = pools[(model, nets[0], nets[2], nets[3], length, width)]
+        pool = pool_of[key]
         for group in groups:
             first = devices[group[0]]
             fields = [first["name"], *first["nets"], first["model"],
