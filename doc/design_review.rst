@@ -213,9 +213,11 @@ fixed once more. The status column gives the state at the signoff run named in t
    * - R2-8
      - The quad bench picked VTUNE from the supply, which a crossed corner defeats.
      - major
-     - The quad bench finds VTUNE itself with two short runs and a secant step.
-     - quad_band at every corner and in the crossed corners. Met (79.86 to 80.13 GHz, and
-       79.28 to 80.58 GHz in the crossings).
+     - The quad bench finds VTUNE itself with two short runs and a secant step whose two
+       points bracket the aim (a secant on the flat part of the band sent one slow seed to
+       75.5 GHz before).
+     - quad_band at every corner and in the crossed corners. Met (79.80 to 80.16 GHz in the CI
+       run of f93f86a, and 79.34 to 80.65 GHz in the crossings on 1561744).
    * - R2-9
      - The pair's common mode resonates near its differential mode, so a half's detuning
        becomes within-pair phase.
