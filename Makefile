@@ -38,7 +38,7 @@ benches/stress_save.inc benches/stress_vectors.inc: benches/stress.py $(wildcard
 extractor-test:
 	PYTHONPATH=$(PYDEPS) $(PYTHON) -m pytest -v tests
 
-signoff: stress layout
+signoff: stress layout pex-merged
 	status=0; \
 	signoff run $(CORE_CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
 	signoff run $(CONFIG) -j $(SIGNOFF_CORES) || status=$$?; \
@@ -71,9 +71,10 @@ drc lvs: layout
 pex: layout
 	signoff extract $(CORE_CONFIG) snapquad_core
 
-# Magic's netlist with the ring's single fingers merged back to ng=10
+# Magic's netlist with the ring's single fingers merged back to ng=10 in the kit's pre-layout
+# description, which the whole circuit runs on (see the design notes on the ring's description)
 pex-merged: pex
-	$(PYTHON) layout/merge_fingers.py build/extracted/snapquad_core.spice build/extracted/snapquad_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py --pre-layout 1 build/extracted/snapquad_core.spice build/extracted/snapquad_core_merged.spice
 
 # fit the SystemVerilog model to transistor runs at typical, then run it in Icarus and Verilator
 model:

@@ -31,14 +31,6 @@ xhbuf hin_p hin_n hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
 xxfmr hc_p hc_n vcc out_hp out_hn 0 snapquad_xfmr
 
 * estimated wire loads, pre-layout
-* Tank and common-mode nets run about 40 um to the varactors and buffers at 0.08 fF/um.
-xw_bip b_ip 0 cparasitic c=3f
-xw_bqp b_qp 0 cparasitic c=3f
-xw_bin b_in 0 cparasitic c=3f
-xw_bqn b_qn 0 cparasitic c=3f
-xw_p p 0 cparasitic c=2f
-xw_cmi cm_i 0 cparasitic c=3f
-xw_cmq cm_q 0 cparasitic c=3f
 xw_hcp hc_p 0 cparasitic c=4f
 xw_hcn hc_n 0 cparasitic c=4f
 * Output nets reach the pads over about 100 um.
