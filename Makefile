@@ -11,22 +11,22 @@ SIGNOFF_CORES ?= $(shell nproc)
 .PHONY: typ corners mc tune skew stab tank crossings stress test extractor-test signoff pending layout layout-picture drc lvs pex model datasheet clean
 
 # whole circuit at typical, nominal devices
-typ: stress
+typ: stress pex-merged
 	signoff sim $(CONFIG) quad --corner tt --samples 0 --out build/sim/typ
 
 # whole circuit at every corner, nominal devices
-corners: stress
+corners: stress pex-merged
 	signoff sim $(CONFIG) quad --corner tt,slow,fast --samples 0 --out build/sim/corners
 
 # ten mismatch samples at every corner from one seed
-mc: stress
+mc: stress pex-merged
 	signoff sim $(CONFIG) quad --corner tt,slow,fast --samples 10 --seed $(SEED) --out build/sim/mc_$(SEED)
 
-tune skew stab tank: stress
+tune skew stab tank: stress pex-merged
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@
 
 # crossed corners, outside CI; the run's table is build/signoff/snapquad_crossings/spec/table.md
-crossings: stress
+crossings: stress pex-merged
 	signoff run crossings/snapquad_crossings.toml -j $(SIGNOFF_CORES)
 
 # regenerate the device-voltage vectors from the netlists
@@ -72,9 +72,10 @@ pex: layout
 	signoff extract $(CORE_CONFIG) snapquad_core
 
 # Magic's netlist with the ring's single fingers merged back to ng=10 in the kit's pre-layout
-# description, which the whole circuit runs on (see the design notes on the ring's description)
+# description and the HBTs kept as the schematic's instances, which the whole circuit runs on
+# (design notes, "The ring's description on the extracted core" and "HBT units on the extracted core")
 pex-merged: pex
-	$(PYTHON) layout/merge_fingers.py --pre-layout 1 build/extracted/snapquad_core.spice build/extracted/snapquad_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py --pre-layout 1 --schematic spice/snapquad_core.spice build/extracted/snapquad_core.spice build/extracted/snapquad_core_merged.spice
 
 # fit the SystemVerilog model to transistor runs at typical, then run it in Icarus and Verilator
 model:

@@ -1665,6 +1665,62 @@ extracted core therefore hang on a model question that the kit does not settle, 
 C-V of the cell (or the kit's owner's word on the RF wrappers) is needed before the band can be
 trusted to better than these spreads.
 
+The ring's description on the extracted core
+--------------------------------------------
+
+Magic writes pre_layout=0 on every ring finger. In the kit's RF parameter set for the lv pmos,
+pre_layout=0 shortens the charge length dlq by 30 nm and each overlap lov by 8.85 nm, on top
+of an RF offset of -20 nm for three fingers or more, so at the ring's 0.13 um gate the offsets
+are the size of the channel. Scratch decks of one cell group (fifty 1.125 um fingers as five
+ng=10 devices, rfmode=1, gate at 0.88 V with a small-signal source, drain, source and bulk on
+the well, typical, 27 C, read at 80 GHz; run here with ngspice and not kept) give the gate
+length at which the two descriptions part:
+
+.. list-table:: One ring cell group against gate length, well at 0.5 / 1.1 / 1.7 V
+   :header-rows: 1
+
+   * - Gate length
+     - pre_layout=1
+     - pre_layout=0
+     - Q at 1.4 V, pre_layout=1 / 0
+   * - 0.13 um (as built)
+     - 59.9 / 67.1 / 94.1 fF
+     - 38.7 / 43.2 / 49.0 fF
+     - 3.5 / 8.5
+   * - 0.15 um
+     - 59.3 / 66.7 / 107.8 fF
+     - 39.6 / 44.5 / 67.7 fF
+     - 2.5 / 4.4
+   * - 0.16 um
+     - 59.1 / 66.5 / 112.9 fF
+     - 39.4 / 44.5 / 75.9 fF
+     - 2.2 / 3.4
+   * - 0.18 um
+     - 58.9 / 66.3 / 119.4 fF
+     - 38.9 / 44.1 / 89.3 fF
+     - 1.9 / 2.3
+   * - 0.20 um
+     - 58.7 / 66.1 / 121.8 fF
+     - 38.6 / 43.8 / 97.9 fF
+     - 1.8 / 1.9
+
+From 0.2 um on the two descriptions differ by a fixed 20 fF and agree on the swing; at 0.13 um
+pre_layout=0 keeps a third of it. The drawn gate gives a bound: the group's channel, 50 x
+1.125 um x (0.13 - 2 x 0.025) um = 4.5 um2 at the kit's 1.97 nm oxide (17.5 fF/um2), holds about
+78 fF in strong inversion before its overlaps. pre_layout=0 gives 49 fF at 1.7 V with the
+overlaps included, less than the drawn channel alone holds, while pre_layout=1 gives 94 fF,
+the channel and its overlaps. The merged extraction therefore carries pre_layout=1 on the
+ring's cells (``make pex-merged`` runs ``layout/merge_fingers.py --pre-layout 1``), the
+description that the schematic uses.
+
+The pre-layout description also estimates the gate's fringe to its own contacts, which an
+extraction can hold a second time. Magic's extraction of the kit's pmos cell alone (w=11.25 um,
+l=0.13 um, ng=10, the ring's fingers; a scratch extraction with the kit's magicrc, not kept)
+holds 0.044 fF of gate-to-diffusion and gate-to-well coupling a finger, 2.2 fF a group, so the
+two overlap by at most that much. The other 9.9 fF of the 12.1 fF that the core's extraction
+puts between each group's gate and well is the element's own routing: each row's gate strap
+and poly bar lie 0.225 um from the next row's diffusion strap.
+
 VTUNE search landing on the steep part of the band
 --------------------------------------------------
 

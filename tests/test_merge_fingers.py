@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "pex" / "fingers.spice"
+UNITS = ROOT / "tests" / "cases" / "pex" / "units.spice"
 
 
 def merge(tmp_path, *options):
@@ -64,3 +65,19 @@ def test_pre_layout_is_written_on_merged_devices_only(tmp_path):
     assert all("pre_layout=0" in fields for fields in singles)
     assert "pre_layout=1 written on every merged device" in report
     assert lines[1].endswith("pre_layout=1")
+
+
+def test_hbts_are_split_as_the_schematic_has_them(tmp_path):
+    lines, report = merge(tmp_path, "--schematic", str(UNITS))
+    hbts = devices(lines, "npn13g2")
+    units = [fields for fields in hbts if fields[1] == "c"]
+    assert [fields[0] for fields in units] == ["X24_1", "X24_2", "X24_3"]
+    assert all(fields[1:5] == ["c", "b", "e", "vee"] and fields[6:] == ["nx=1"] for fields in units)
+    tails = [fields for fields in hbts if fields[1] == "t"]
+    assert tails == [["X25", "t", "b", "te", "vee", "npn13g2", "nx=3"]]
+    assert "X24 of nx=3 on c b e vee -> 3 instances as in the schematic" in report
+
+
+def test_hbts_stay_combined_without_a_schematic(tmp_path):
+    lines, _ = merge(tmp_path)
+    assert [fields[0] for fields in devices(lines, "npn13g2")] == ["X24", "X25"]
