@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fnmatch
 import os
 import re
 import statistics
@@ -105,10 +106,19 @@ def read_table(run):
     return table
 
 
-def source_of(row, netlists):
+def extracted_cells(config):
+    """Cells that the configuration runs on an extraction while the other cells stay schematics."""
+    with open(need(ROOT / config), "rb") as stream:
+        cells = tomllib.load(stream).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout") or cell.get("extracted")]
+
+
+def source_of(row, netlists, extracted=()):
     if row["figure"].startswith("model."):
         return "model"
-    words = {"schematic": "schematic", "layout": "extracted", "configured": "configured netlist"}
+    # signoff calls a run "schematic" unless every cell is extracted
+    schematic = "schematic" if not extracted else f"{', '.join(extracted)} extracted, other blocks schematic"
+    words = {"schematic": schematic, "layout": "extracted", "configured": "configured netlist"}
     return ", ".join(sorted({words.get(netlist, netlist) for netlist in netlists}))
 
 
@@ -126,7 +136,7 @@ def typical_of(values):
     return "not run at tt"
 
 
-def row_cells(row, values, table, pending):
+def row_cells(row, values, table, pending, extracted=()):
     about = row.get("about", row["name"])
     found = table.get(about)
     mine = values.get(row["name"], [])
@@ -138,8 +148,8 @@ def row_cells(row, values, table, pending):
         cells = ["no value", "", "", "", found["Status"]]
     else:
         cells = [found["Worst"], found["Where"], typical_of(mine),
-                 source_of(row, [netlist for _, _, netlist in mine]), found["Status"]]
-    if f"snapquad:spec:{row['name']}" in dict(pending):
+                 source_of(row, [netlist for _, _, netlist in mine], extracted), found["Status"]]
+    if any(fnmatch.fnmatchcase(f"snapquad:spec:{row['name']}", key) for key, _ in pending):
         cells[4] += ", open in signoff/pending"
     return [about, limit_text(row), row.get("unit", "")] + cells
 
@@ -191,10 +201,17 @@ def plot_tune(run, out):
         raws = sorted(str(path) for path in folder.glob("tune_*.raw"))
         if len(raws) != 5:
             raise SheetError(f"{folder} holds {len(raws)} tune_*.raw files, 5 needed")
-        figures = phases.measure_tune(raws)
+        label = folder.name.replace("_temp_", ", ") + (" C" if "_temp_" in folder.name else "")
+        try:
+            figures = phases.measure_tune(raws)
+        except phases.MeasureError as error:
+            # the bench's own post failed the same way, so the tune rows have no value; say so
+            say(f"no tune curve for {folder.name}: {error}")
+            axes.plot([], [], linestyle="none", marker="x", color="0.4",
+                      label=f"{label}: no value, oscillation not sustained")
+            continue
         vtune = [figures[f"vtune_{k}_v"] for k in range(5)]
         frequency = [figures[f"f_{k}_ghz"] for k in range(5)]
-        label = folder.name.replace("_temp_", ", ") + (" C" if "_temp_" in folder.name else "")
         axes.plot(vtune, frequency, marker="o", label=label)
     axes.axhspan(79.0, 81.0, color="0.85", label="79 to 81 GHz")
     axes.set_xlabel("VTUNE (V)")
@@ -302,8 +319,11 @@ def write_tables(run, out, rows, values, table, pending, plots):
              f"sweeps one, or the median of the tt samples where the row has only samples. A row that the "
              f"run holds no figure for "
              f"says \"{NOT_RUN}\".", ""]
-    lines += rst_table("Specification", [row_cells(row, values, table, pending) for row in rows if not row["own"]])
-    lines += rst_table("Project rows", [row_cells(row, values, table, pending) for row in rows if row["own"]])
+    extracted = extracted_cells(CONFIG)
+    lines += rst_table("Specification", [row_cells(row, values, table, pending, extracted)
+                                         for row in rows if not row["own"]])
+    lines += rst_table("Project rows", [row_cells(row, values, table, pending, extracted)
+                                        for row in rows if row["own"]])
     lines += ["Curves", "~~~~~~", ""]
     for path, caption in plots:
         lines += [f".. figure:: {path.name}", "", f"   {caption} (run ``{shown}``).", ""]

@@ -1118,6 +1118,14 @@ collector swing plus its Vbe, whatever its base voltage. Here they add up to 1.9
 two rows allow 1.9 V, so no cascode base voltage meets both at fast and 0 C. The collector swing
 itself has to fall there, for example through a buffer gain that does not rise in the cold.
 
+With the whole circuit on the extracted core (configuration of commit 311cab6, HBT units apart),
+``make crossings`` on commit 092c855 keeps every crossing in quadrature (0.075 degrees at
+worst), starts within 1.64 ns, and meets the device-voltage rows (1.474 V, 0.355 V, 0.63 V of
+gate voltage) and stability (mu 1.0565) at every crossing. The band misses at all five, 73.99
+to 76.94 GHz, as at the locked corners (see "Band on the extracted core"), and the 160 GHz
+output misses with slow transistors and fast passives at -15.74 dBm, where the slow run sits
+furthest under 80 GHz. Both stand in ``signoff/pending``.
+
 Frequency still drifting when the quad window is taken
 ------------------------------------------------------
 
@@ -1619,8 +1627,10 @@ they can be caught on the extracted core.
 The configuration was then put back on the core's schematic with its estimated wire loads, and
 ``make pex-merged`` stays as a target of its own. Two things must come first. The band on the
 extracted core turns on the kit's pre_layout and finger-count terms, which no run here has
-settled, and the two circuit faults need their layout slips. The item stands in
-``signoff/pending``.
+settled, and the two circuit faults need their layout slips. The item stood in
+``signoff/pending``. Commit 311cab6 has since put the whole circuit on the merged extraction
+for good, with the ring in the kit's pre-layout description and both circuit faults planted in
+the layout scripts as well as in the schematics (the sections below).
 
 The kit's multi-finger scaling in RF mode is itself disputed upstream. A pull request to the
 IHP Open PDK, "Fix bug in RF MOS model geometry scaling" (closed unmerged), reports that
@@ -1663,7 +1673,8 @@ The same drawn fingers span 39 to 159 fF depending on how the kit's model is cal
 schematic's description lies near the one-finger description with pre_layout=0. The ring's tuning and the band on the
 extracted core therefore hang on a model question that the kit does not settle, and a measured
 C-V of the cell (or the kit's owner's word on the RF wrappers) is needed before the band can be
-trusted to better than these spreads.
+trusted to better than these spreads. The next section gives the choice that the sign-off makes
+in the meantime and its reason.
 
 The ring's description on the extracted core
 --------------------------------------------
@@ -1720,6 +1731,107 @@ holds 0.044 fF of gate-to-diffusion and gate-to-well coupling a finger, 2.2 fF a
 two overlap by at most that much. The other 9.9 fF of the 12.1 fF that the core's extraction
 puts between each group's gate and well is the element's own routing: each row's gate strap
 and poly bar lie 0.225 um from the next row's diffusion strap.
+
+Circuit faults on the extracted core
+------------------------------------
+
+Both circuit faults of ``signoff/snapquad.toml`` now carry the same slip in the schematic and in
+the layout script, and their build step (``make -B pex-merged``) draws, extracts and merges the
+planted copy, so signoff accepts the copy's extraction. sense_ring_lagging turns the four halves'
+names round in ``layout/snapquad_core.py`` as well as the ring's connections in
+``spice/snapquad_core.spice``. In a planted scratch copy of commit 5fe9c8b with the
+configuration of commit 311cab6, ``signoff sim signoff/snapquad.toml quad --corner tt --samples
+0`` read a phase error of 179.97 degrees, so function_typ catches it on the extracted core.
+
+ring_well_on_vgv leads the element's well resistor to the VGV pin in ``layout/snapquad_var.py``
+as in ``spice/snapquad_var.spice``, and leaves the VTUNE pin without a lead. The drawn copy is
+DRC-clean, and its model bench (``signoff sim signoff/snapquad.toml model --corner tt``) reads a
+flat tuning curve at 74.46 GHz. That is inside model_tune_low's bound of 79 GHz, as the whole
+band of the extracted core is, so the row does not go from pass to fail and the fault is not
+caught while model_tune_high and the band rows miss. It stays in and is listed in
+``signoff/pending``.
+
+HBT units on the extracted core
+-------------------------------
+
+The first signoff run on the merged extraction (commit 311cab6, ten seeds a corner) read a phase
+error of up to 6.36 degrees (slow sample 10), against 2.66 on the schematic, an amplitude spread
+of up to 0.856 dB (fast sample 10) and a start-up of up to 3.58 ns (slow sample 10). Samples 7
+and 10 read 5.1 to 6.4 degrees at every corner. Magic's own netlist holds the 72 drawn HBT units
+one by one, but ``signoff extract`` writes the six parallel units of each core half as one
+npn13g2 of nx=6. The kit draws one area error for each HBT instance whatever its Nx, so the
+combined device draws the error of one unit where the six of the schematic average theirs: a
+spread about 2.4 times larger, and the core HBTs were already the largest contributor to the
+phase error (0.22 to 2.38 degrees on the schematic).
+
+``layout/merge_fingers.py --schematic spice/snapquad_core.spice`` (in ``make pex-merged``) now
+writes each combined HBT as the schematic's instances where the schematic has several on the
+same four nets and their Nx add up, so each drawn unit draws its own error as in the schematic.
+The tails, one instance of Nx=6 in the schematic drawn as six units, stay one device, as the
+schematic has them. With the split, ``signoff sim signoff/snapquad.toml quad --corner tt
+--samples 10 --out build/sim/split_mc_tt`` (netlists of commit 092c855) read 0.27 to 2.87
+degrees, 0.10 to 0.55 dB and a start-up of 0.94 to 1.04 ns at typical, with VTUNE at its 0.5 V
+end (75.4 GHz).
+
+Band on the extracted core
+--------------------------
+
+Read as a tank of 50 pH a half, the tune bench at typical and 0 C gives the tank capacitance at
+the two ends of VTUNE. The schematic (CI run of commit f93f86a, 76.2 to 84.2 GHz) holds 71.4 fF
+at 0.5 V and 87.2 fF at 1.7 V, a ratio of 1.221. The merged extraction in the pre-layout
+description (``signoff sim signoff/snapquad.toml tune --corner tt`` on the netlists of commit
+311cab6, 69.98 to 75.34 GHz) holds 89.2 and 103.4 fF, a ratio of 1.159: the layout adds
+17.8 fF at 0.5 V and 16.2 fF at 1.7 V. On the schematic, fast and 0 C runs 5.0 to 5.3% under
+typical and 0 C in capacitance, and slow and 85 C 7.0 to 7.2% over it. Both tune rows hold
+only if fast and 0 C at 1.7 V has (81/79)^2 = 1.051 times the capacitance of slow and 85 C at
+0.5 V, which needs a ratio of about 1.188 at typical: the extracted core misses that by 0.03
+before the band is centred at all.
+
+The extracted capacitance near the tank: each base net holds 8.78 fF against the schematic's
+3 fF estimate, 5.13 fF of it to VEE. Each ring group's gate holds 12.1 fF to its well (9.9 fF
+of it the element's routing, the section above) and 4.7 to 5.3 fF to VEE through its Metal5
+lead and its coupling's bottom plate. Both gate loads sit beside the cell group and take share
+from its swing.
+
+Attempts on scratch copies of commit 311cab6, each aimed at a named cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cause aimed at
+     - Result at tt
+   * - Tank coils at 41 pH a half (``spice/coils.py``)
+     - the 17.8 fF that the layout adds
+     - 79.68 GHz at VTUNE 1.27 V, but 17.6 mV at each output (24.5 mV before), p160 -16.1 dBm and
+       t_settle 2.31 ns: the lower tank impedance costs the swing that p160 and start-up need
+   * - Ring cells at 0.20 um, three a group in place of five at 0.13 um
+     - the ring's share against the fixed capacitance, and the description's weight at 0.13 um
+     - 79.69 GHz at VTUNE 1.11 V, 24.1 mV, p160 -9.88 dBm, t_settle 1.40 ns; but the tune bench
+       loses the oscillation at VTUNE 1.4 V at 0 and 85 C, where the longer cells' Q falls to 1.8
+       at the onset of inversion
+   * - Bound, not a design: each group's gate-to-well routing cut to a fifth in the netlist
+     - the element's routing
+     - 71.21 to 77.25 GHz at 0 C, a ratio of 1.177, still under 1.188, with the band 6 GHz low
+
+Cutting the ring's routing would buy 0.7 GHz of range and 1.6 GHz of centre at most, so the
+band needs the tank redone for the drawn parasitics: a larger ring share with less fixed
+capacitance beside the groups, and the swing won back in the core within the power row, before
+the coils can be shortened.
+
+The signoff run of commit 092c855 (ten seeds a corner, HBT units split) gives the band as
+signed off. The quad bench's search ends at VTUNE 0.5 V at every corner, at 73.88, 75.42 and
+77.09 GHz (slow, tt, fast), and model_tune_high reads 75.18 GHz. The tune bench ran five of its
+six conditions: 70.04 to 75.38 GHz at typical and 0 C, 69.29 to 74.78 at 85 C, 68.53 to 73.74
+at slow and 0 C, and 71.78 to 77.22 and 71.10 to 76.76 at fast, 0 and 85 C. At slow and 85 C
+the oscillation decays at VTUNE 1.4 V (the amplitude of the last 12 periods is 0.896 of the 12
+before), so the tune rows give no value. The schematic sustained it in the CI run of commit
+f93f86a, and 1.4 V is where the ring's Q is lowest (3.5 at typical in the table above); the
+loss was not traced further. With the HBT units apart, the mismatch rows hold on the extracted
+core: phase error 0.25 to 2.90 degrees (slow sample 8), amplitude spread 0.09 to 0.57 dB (fast
+sample 3), start-up at slow 1.40 to 1.63 ns. p160 reads -14.56 dBm on slow sample 6, with the
+slow runs at 147.8 GHz against the buffer's match at 160 GHz. The band rows, the tune rows and
+p160 stay in ``signoff/pending``.
 
 VTUNE search landing on the steep part of the band
 --------------------------------------------------

@@ -158,8 +158,11 @@ fixed once more. The status column gives the state at the signoff run named in t
        11.25 um wide to centre the band, and VGV rises 2.2 mV/K to narrow its spread over
        temperature. The measured tank budget and the band's shift split by cause are in the
        design notes.
-     - tune_low and tune_high at every corner, 0 and 85 C. Met in the CI run of 1681e01
-       (78.3 GHz at fast and 0 C, 81.4 GHz at slow and 85 C).
+     - tune_low and tune_high at every corner, 0 and 85 C. Met on the core's schematic in the
+       CI run of 1681e01 (78.3 GHz at fast and 0 C, 81.4 GHz at slow and 85 C). Open on the
+       extracted core (CI run of FINALCOMMIT): the layout adds about 18 fF at each base, the band
+       reads at most 77.2 GHz, and at slow and 85 C the oscillation decays at VTUNE 1.4 V, so no
+       tune row is judged (design notes, "Band on the extracted core").
    * - R2-2
      - Mismatch gives 7.06 degrees, mostly inside a pair, with the core HBTs' area draws
        the largest contributor.
@@ -171,15 +174,19 @@ fixed once more. The status column gives the state at the signoff run named in t
        mismatch").
      - phase_error, amp_spread and startup over ten seeds at every corner. Met in the CI run
        of 1681e01 (2.67 degrees, 0.46 dB, 1.65 ns), on draws that the PTAT VGV's devices moved;
-       the earlier draws gave 3.62 degrees at slow.
+       the earlier draws gave 3.62 degrees at slow. Met on the extracted core with its HBT units
+       kept apart (CI run of FINALCOMMIT: 2.90 degrees, 0.57 dB, 1.63 ns); with the units
+       combined as the extraction writes them it read 6.36 degrees (design notes, "HBT units on
+       the extracted core").
    * - R2-3
      - The hbuf's 10 fF couplings pass little of the 2f at CM_I and CM_Q.
      - blocker
      - Larger couplings with a resonant input match and more hbuf gain; the tank coils'
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
      - p160 over ten seeds at every corner; stab. Open: -14.46 dBm on slow sample 9 in the CI
-       run of commit d4d1e73, and -14.99 dBm in the crossed corner with slow transistors and
-       fast passives; stab met.
+       run of commit d4d1e73 on the core's schematic, -14.56 dBm on slow sample 6 on the
+       extracted core (CI run of FINALCOMMIT, with the slow runs at 73.9 GHz), and -15.74 dBm in
+       the crossed corner with slow transistors and fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
      - major
@@ -189,35 +196,39 @@ fixed once more. The status column gives the state at the signoff run named in t
      - cap_cmim's schematic model has no plate parasitic, which hides 3 to 6 fF a coupling
        on the tank.
      - blocker
-     - Every ring coupling has a cparasitic for its bottom plate beside it, from the kit's
-       cap_rfcmim fit, on the inner node; the tank-side plate is the top plate. The ring is
-       drawn inside the core and extracted.
+     - The ring is drawn inside the core and extracted, so each coupling's plates come from
+       the extraction (LVS refuses an estimate beside them); the tank-side plate is the top
+       plate.
      - tune at every corner; the extracted core's configuration. The core's configuration
-       passes. The whole circuit ran on the extracted core with the ring's fingers merged
-       (commit 92b3854), where the ring keeps 5.5 of its 18.0 fF tuning swing under the kit's
-       pre_layout=0 and the band rows miss; the configuration still runs the schematic
-       (listed in ``signoff/pending``).
+       passes, and the whole circuit runs on the extracted core, where each coupling's plates
+       are extracted with the drawn ring (about 5 fF from each group's gate to VEE). The ring's
+       cells carry the kit's pre-layout description there (design notes, "The ring's
+       description on the extracted core"). The band rows are open (R2-1).
    * - R2-6
      - A varactor ring sized at its high-capacitance end is too weak at its low end.
      - major
      - Each ring element reads 30.5 fF at its low end (24 fF or more).
-     - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE. Met (1.91, 1.22 and 1.53
-       degrees against 2.8).
+     - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE. Met on the extracted core
+       (CI run of FINALCOMMIT: 1.76 degrees at 0.5 V, which the search also ends at, and 1.23
+       at 1.7 V, against 2.8).
    * - R2-7
      - A ring cell sees about 1.35 times the base swing, which stresses a single oxide.
      - major
      - Two cell groups in anti-series a ring element, sharing one n-well fed from VTUNE,
        both gates from VGV through 2 kohm.
-     - vox_peak and tune_vox_peak at every corner; tune_kvco. Met (0.669 V, 1.190 V, no
-       sign change).
+     - vox_peak and tune_vox_peak at every corner; tune_kvco. vox_peak met on the extracted
+       core (0.639 V, CI run of FINALCOMMIT); tune_vox_peak and tune_kvco have no value there
+       (R2-1), and read 1.122 V and no sign change in the five tune conditions that ran.
    * - R2-8
      - The quad bench picked VTUNE from the supply, which a crossed corner defeats.
      - major
      - The quad bench finds VTUNE itself with two short runs and a secant step whose two
        points bracket the aim (a secant on the flat part of the band sent one slow seed to
        75.5 GHz before).
-     - quad_band at every corner and in the crossed corners. Met (79.80 to 80.16 GHz in the CI
-       run of f93f86a, and 79.34 to 80.65 GHz in the crossings on 1561744).
+     - quad_band at every corner and in the crossed corners. Met on the core's schematic (79.80
+       to 80.16 GHz in the CI run of f93f86a, and 79.34 to 80.65 GHz in the crossings on
+       1561744). On the extracted core the search ends at VTUNE 0.5 V at every corner (73.88 to
+       77.09 GHz), because the band itself lies low (R2-1).
    * - R2-9
      - The pair's common mode resonates near its differential mode, so a half's detuning
        becomes within-pair phase.

@@ -32,46 +32,49 @@ ring added for tuning.
 
 ## Results
 
-The figures below are from the run of `.ci/run` in a clean clone of commit f93f86a. Every figure
-is from the schematic netlists except the core row, which is from the extracted core, and the
-model rows, which compare the SystemVerilog model with the transistors. Mismatch rows cover ten
-fixed seeds at each corner. Open rows stand in `signoff/pending`, and `doc/datasheet.rst` has the
-full tables and curves of the same run.
+The figures below are from the run of `.ci/run` in a clean clone of commit FINALCOMMIT. Every
+row runs the whole circuit with the core on its extraction (`make pex-merged`, below) and the
+other blocks on their schematics; the model rows compare the SystemVerilog model with those
+transistor runs. Mismatch rows cover ten fixed seeds at each corner. Open rows stand in
+`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 80.16 GHz (1.27 V) | 79.80 GHz (1.19 V) | 80.00 GHz (1.38 V) |
-| Phase error, nominal devices | at most 3 deg | 0.050 | 0.068 | 0.053 |
-| Phase error, ten seeds | at most 3 deg | 0.53 to 2.50 | 0.34 to 2.66 | 0.68 to 2.38 |
-| Amplitude spread, ten seeds | at most 0.6 dB | 0.14 to 0.43 | 0.16 to 0.46 | 0.08 to 0.43 |
-| 160 GHz output, ten seeds | at least -14 dBm | -9.7 to -7.8 | -14.5 to -11.8 | -7.0 to -5.4 |
-| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.16 to 1.64 | |
-| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.400 | 1.321 | 1.496 |
+| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 75.42 GHz (0.5 V) | 73.88 GHz (0.5 V) | 77.09 GHz (0.5 V) |
+| Phase error, nominal devices | at most 3 deg | 0.053 | 0.058 | 0.063 |
+| Phase error, ten seeds | at most 3 deg | 0.27 to 2.87 | 0.25 to 2.90 | 0.31 to 2.79 |
+| Amplitude spread, ten seeds | at most 0.6 dB | 0.10 to 0.55 | 0.09 to 0.51 | 0.13 to 0.57 |
+| 160 GHz output, ten seeds | at least -14 dBm | -9.4 to -8.0 | -14.6 to -12.8 | -7.0 to -5.7 |
+| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.40 to 1.63 | |
+| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.398 | 1.318 | 1.493 |
 | Peak base-collector forward voltage, ten seeds | at most 0.4 V | 0.333 | 0.370 | 0.306 |
 | Turn-off (off_settle) | at most 0.5 ns | 0.68 | 0.68 | 0.68 |
-| Supply power, nominal devices | at most 220 mW at typical | 177.2 mW | 163.5 mW | 191.7 mW |
-| Second harmonic at the outputs | at most -20 dBc | -26.1 | -28.5 | -23.8 |
-| Bias settling after EN | at most 0.3 ns | 0.234 | 0.249 | 0.260 |
+| Supply power, nominal devices | at most 220 mW at typical | 177.4 mW | 163.5 mW | 191.7 mW |
+| Second harmonic at the outputs | at most -20 dBc | -24.3 | -27.7 | -21.6 |
+| Bias settling after EN | at most 0.3 ns | 0.255 | 0.273 | 0.281 |
 | Stability factor, both buffers | at least 1 | 1.060 | 1.063 | 1.057 |
-| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.1 | -99.1 | -98.9 |
-| Base capacitance spread, extracted core | at most 0.2 fF | 0.038 | 0.043 | 0.038 |
+| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.9 | -99.1 | -99.7 |
+| Base capacitance spread, extracted core alone | at most 0.2 fF | 0.038 | 0.043 | 0.038 |
 
 | Tune bench | 0 C | 85 C |
 |---|---|---|
-| Typical | 76.2 to 84.2 GHz | 75.5 to 83.7 GHz |
-| Slow | 74.4 to 82.1 GHz | 73.6 to 81.4 GHz |
-| Fast | 78.3 to 86.4 GHz | 77.6 to 86.2 GHz |
+| Typical | 70.0 to 75.4 GHz | 69.3 to 74.8 GHz |
+| Slow | 68.5 to 73.7 GHz | no value: the oscillation decays at VTUNE 1.4 V |
+| Fast | 71.8 to 77.2 GHz | 71.1 to 76.8 GHz |
 
-The tuning slope keeps its sign at every point, and the peak collector-emitter voltage over the
-tuning points is 1.467 V at fast and 0 C. The skew bench reads 1.52 degrees of I/Q error at the
-searched VTUNE, 1.90 at 0.5 V and 1.21 at 1.7 V (limit 2.8). The model's frequency agrees with
-the transistors within 0.17% at five tuning voltages, and its tuning curve spans 75.9 to
-84.0 GHz at typical. Two rows miss: the 160 GHz output on slow sample 9 (-14.46 dBm) and the
-turn-off time (0.68 ns everywhere). Slow sample 9 also has the smallest 80 GHz outputs of its
-corner (23.8 mV against 25.6 to 27.1 mV) while its VBN and supply current lie inside the spread
-of the other samples. The peak collector-emitter voltage at fast over the quad runs, 1.496 V,
-is met by 4 mV only. The phase-noise row is a Leeson estimate from `.noise` and the idle tank's
-Q, not a periodic noise analysis.
+On the extracted core the band lies about 6 GHz under its place on the schematic and is
+narrower (design notes, "Band on the extracted core"): the quad bench's VTUNE search ends at
+0.5 V at every corner, the tune bench reaches at most 77.2 GHz against the 81 GHz that
+tune_high needs, and at slow and 85 C the oscillation decays at VTUNE 1.4 V, so no tune row is
+judged. The model's frequency agrees with the transistors within 0.11% at five tuning voltages,
+and its tuning curve spans 69.8 to 75.2 GHz at typical. The skew bench reads 1.76 degrees of
+I/Q error at the searched VTUNE (0.5 V) and 1.23 at 1.7 V (limit 2.8). Open rows: the band
+(quad_band, the tune rows, model_tune_high), the 160 GHz output at slow (-14.56 dBm on sample
+6, with the slow runs at 147.8 GHz, off the buffer's match at 160 GHz) and the turn-off time
+(0.68 ns everywhere). The peak collector-emitter voltage at fast, 1.493 V, is met by 7 mV. The
+phase-noise row is a Leeson estimate from `.noise` and the idle tank's Q, not a periodic noise
+analysis. The same table with the core on its schematic is in this file at commit 5fe9c8b
+(CI run of commit f93f86a).
 
 ## Pins
 
@@ -139,7 +142,7 @@ make layout   # build/snapquad_var.gds and build/snapquad_core.gds
 make drc      # the kit's DRC decks, through signoff
 make lvs      # against spice/snapquad_core.spice and spice/snapquad_var.spice
 make pex      # build/extracted/snapquad_core.spice, capacitance only
-make pex-merged  # the same with the ring's fingers merged to ng=10
+make pex-merged  # the netlist that the whole circuit runs on (below)
 ```
 
 `signoff/snapquad_core.toml` signs off the drawn core and its ring element: DRC, LVS,
@@ -158,16 +161,21 @@ the four halves must agree within 0.2 fF, because 1 fF at one base moves its pai
 | VEE | Metal4 and Metal5 | inner ring |
 | VCC | TopMetal2 | outer ring |
 
-The whole circuit in `signoff/snapquad.toml` still runs on the schematic of the core. Magic
-extracts each multi-finger pmos of the ring as single fingers, and one quad run on that netlist
-takes about 41 CPU minutes. `make pex-merged` writes `build/extracted/snapquad_core_merged.spice`,
-the same netlist with the ring's fingers merged back to ng=10, on which a quad run takes about
-3.3 CPU minutes. On it the drawn core adds about 9 fF at each base over the schematic's wire
-estimate, and the ring keeps only 5.5 of its 18 fF tuning swing, through the terms of the
-kit's RF model that follow pre_layout=0 at ten fingers. The band rows then miss
-(design notes, "Whole circuit on the extracted core"). Which model setting describes the drawn
-ring is not settled. The n-well junction of the ring element is in neither the MOS model nor
-the extraction. Both stand in `signoff/pending`.
+The whole circuit in `signoff/snapquad.toml` runs on the drawn core. `make pex-merged` writes
+`build/extracted/snapquad_core_merged.spice` from the extraction of `make pex` in two steps
+(`layout/merge_fingers.py`). Magic writes each ten-finger pmos of the ring as ten single
+fingers, on which one quad run takes about 41 CPU minutes; they are merged back to ng=10 in the
+kit's pre-layout description, which the schematic uses. At the ring's 0.13 um gate the kit's
+post-layout description keeps less inversion capacitance than the drawn channel holds (design
+notes, "The ring's description on the extracted core"). The extraction also writes the six
+parallel HBT units of each core half as one device, which would draw one mismatch error where
+the six drawn units draw six; they are written back as the schematic's six instances (design
+notes, "HBT units on the extracted core").
+
+On the extracted core the layout adds about 18 fF at each base, which moves the band about
+6 GHz down and narrows it, so the band rows miss (design notes, "Band on the extracted core").
+The n-well junction of the ring element is in neither the MOS model nor the extraction. Both
+stand in `signoff/pending`.
 
 ## Layout of the repository
 
