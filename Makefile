@@ -2,7 +2,9 @@
 
 CONFIG := signoff/snapquad.toml
 CORE_CONFIG := signoff/snapquad_core.toml
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Each KLayout run gets its own temporary folder: the kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them, so two runs at once would collide.
+KLAYOUT := TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYDEPS := build/pydeps
 PYTHON := python3
 SEED ?= 7

@@ -1833,6 +1833,18 @@ sample 3), start-up at slow 1.40 to 1.63 ns. p160 reads -14.56 dBm on slow sampl
 slow runs at 147.8 GHz against the buffer's match at 160 GHz. The band rows, the tune rows and
 p160 stay in ``signoff/pending``.
 
+Fault build lost to a shared temporary file
+-------------------------------------------
+
+In the CI run of commit 6e3c01a the build of ring_well_on_vgv failed: KLayout could not load the
+kit's PCells, because ``/tmp/bondpad_code_pre.py`` had gone (``build/signoff/snapquad/faults/
+ring_well_on_vgv/build.log`` in that run's clone). signoff builds the planted copies at the same
+time, and the kit's PCell library writes each preprocessed module into the temporary folder
+under a fixed name and deletes it after loading, so two KLayout runs at once can remove each
+other's file. Four KLayout runs of ``layout/snapquad_var.py`` at once, six times over, failed
+3 times in 24 with the shared folder and never with a folder of their own. The Makefile now
+gives each KLayout run its own temporary folder (``TMPDIR=$(mktemp -d)``).
+
 VTUNE search landing on the steep part of the band
 --------------------------------------------------
 

@@ -160,7 +160,7 @@ fixed once more. The status column gives the state at the signoff run named in t
        design notes.
      - tune_low and tune_high at every corner, 0 and 85 C. Met on the core's schematic in the
        CI run of 1681e01 (78.3 GHz at fast and 0 C, 81.4 GHz at slow and 85 C). Open on the
-       extracted core (CI run of FINALCOMMIT): the layout adds about 18 fF at each base, the band
+       extracted core (CI run of 6e3c01a): the layout adds about 18 fF at each base, the band
        reads at most 77.2 GHz, and at slow and 85 C the oscillation decays at VTUNE 1.4 V, so no
        tune row is judged (design notes, "Band on the extracted core").
    * - R2-2
@@ -175,7 +175,7 @@ fixed once more. The status column gives the state at the signoff run named in t
      - phase_error, amp_spread and startup over ten seeds at every corner. Met in the CI run
        of 1681e01 (2.67 degrees, 0.46 dB, 1.65 ns), on draws that the PTAT VGV's devices moved;
        the earlier draws gave 3.62 degrees at slow. Met on the extracted core with its HBT units
-       kept apart (CI run of FINALCOMMIT: 2.90 degrees, 0.57 dB, 1.63 ns); with the units
+       kept apart (CI run of 6e3c01a: 2.90 degrees, 0.57 dB, 1.63 ns); with the units
        combined as the extraction writes them it read 6.36 degrees (design notes, "HBT units on
        the extracted core").
    * - R2-3
@@ -185,7 +185,7 @@ fixed once more. The status column gives the state at the signoff run named in t
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
      - p160 over ten seeds at every corner; stab. Open: -14.46 dBm on slow sample 9 in the CI
        run of commit d4d1e73 on the core's schematic, -14.56 dBm on slow sample 6 on the
-       extracted core (CI run of FINALCOMMIT, with the slow runs at 73.9 GHz), and -15.74 dBm in
+       extracted core (CI run of 6e3c01a, with the slow runs at 73.9 GHz), and -15.74 dBm in
        the crossed corner with slow transistors and fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
@@ -209,7 +209,7 @@ fixed once more. The status column gives the state at the signoff run named in t
      - major
      - Each ring element reads 30.5 fF at its low end (24 fF or more).
      - skew at VTUNE 0.5 V and 1.7 V and at the searched VTUNE. Met on the extracted core
-       (CI run of FINALCOMMIT: 1.76 degrees at 0.5 V, which the search also ends at, and 1.23
+       (CI run of 6e3c01a: 1.76 degrees at 0.5 V, which the search also ends at, and 1.23
        at 1.7 V, against 2.8).
    * - R2-7
      - A ring cell sees about 1.35 times the base swing, which stresses a single oxide.
@@ -217,7 +217,7 @@ fixed once more. The status column gives the state at the signoff run named in t
      - Two cell groups in anti-series a ring element, sharing one n-well fed from VTUNE,
        both gates from VGV through 2 kohm.
      - vox_peak and tune_vox_peak at every corner; tune_kvco. vox_peak met on the extracted
-       core (0.639 V, CI run of FINALCOMMIT); tune_vox_peak and tune_kvco have no value there
+       core (0.639 V, CI run of 6e3c01a); tune_vox_peak and tune_kvco have no value there
        (R2-1), and read 1.122 V and no sign change in the five tune conditions that ran.
    * - R2-8
      - The quad bench picked VTUNE from the supply, which a crossed corner defeats.
