@@ -1814,10 +1814,41 @@ Attempts on scratch copies of commit 311cab6, each aimed at a named cause:
      - the element's routing
      - 71.21 to 77.25 GHz at 0 C, a ratio of 1.177, still under 1.188, with the band 6 GHz low
 
-Cutting the ring's routing would buy 0.7 GHz of range and 1.6 GHz of centre at most, so the
-band needs the tank redone for the drawn parasitics: a larger ring share with less fixed
-capacitance beside the groups, and the swing won back in the core within the power row, before
-the coils can be shortened.
+A budget of the extracted capacitance near the tank, one group of extracted capacitors taken
+out of the merged netlist at a time (bounds, not designs; ``signoff sim signoff/snapquad.toml
+tune --corner tt --at temp=0`` in scratch clones of commit c5f863b, with an unchanged clone as
+the control):
+
+.. list-table:: Band at typical and 0 C against the extracted capacitance near the tank
+   :header-rows: 1
+
+   * - Merged netlist
+     - Band
+     - Ratio of capacitance over VTUNE
+     - Centre
+   * - As extracted (control)
+     - 70.04 to 75.39 GHz
+     - 1.159
+     - 72.7 GHz
+   * - Each base net's capacitors scaled to the schematic's 3 fF estimate (8.78 fF extracted)
+     - 71.61 to 77.36 GHz
+     - 1.167
+     - 74.5 GHz
+   * - Each ring gate's capacitance to VEE removed (4.7 to 5.3 fF)
+     - 71.45 to 77.31 GHz
+     - 1.171
+     - 74.4 GHz
+   * - Each ring gate's capacitance to its well removed (12.1 fF)
+     - 71.52 to 77.76 GHz
+     - 1.182
+     - 74.6 GHz
+
+The ring's gate-to-well routing weighs most on the range, and each of the three moves the centre
+by 1.7 to 1.9 GHz. If their effects add, the three together would reach a ratio of about 1.20,
+over the 1.188 that the tune rows need, but none can be taken out whole. The band needs the
+tank redone for the drawn parasitics: a larger ring share with less fixed capacitance beside
+the groups, and the swing won back in the core within the power row, before the coils can be
+shortened.
 
 The signoff run of commit 092c855 (ten seeds a corner, HBT units split) gives the band as
 signed off. The quad bench's search ends at VTUNE 0.5 V at every corner, at 73.88, 75.42 and

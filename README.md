@@ -32,11 +32,12 @@ ring added for tuning.
 
 ## Results
 
-The figures below are from the run of `.ci/run` in a clean clone of commit 6e3c01a. Every
-row runs the whole circuit with the core on its extraction (`make pex-merged`, below) and the
-other blocks on their schematics; the model rows compare the SystemVerilog model with those
-transistor runs. Mismatch rows cover ten fixed seeds at each corner. Open rows stand in
-`signoff/pending`, and `doc/datasheet.rst` has the full tables and curves of the same run.
+The figures below are from the runs of `.ci/run` in clean clones of commits 6e3c01a and c5f863b,
+which gave the same values. Every row runs the whole circuit with the core on its extraction
+(`make pex-merged`, below) and the other blocks on their schematics; the model rows compare the
+SystemVerilog model with those transistor runs. Mismatch rows cover ten fixed seeds at each
+corner. Open rows stand in `signoff/pending`, and `doc/datasheet.rst` has the full tables and
+curves of the run of 6e3c01a.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -117,9 +118,10 @@ and a secant step, before the recorded run (its `vtune_v`). The tank coils' coup
 and Python 3 are installed, installs pytest 8.3.4 and NumPy 2.4.6 into `build/pydeps`, runs
 `make test` and prints each bench's CPU time, the VTUNE search runs included. The benches run on
 ngspice's KLU solver, and the phase-noise bench switches to Sparse for its noise analysis, which
-KLU lacks. The run of commit 6e3c01a in a clean clone took 25.1 minutes on 8 cores, with
-152 CPU minutes of benches. Its longest quad run took 4.1 CPU minutes, its longest tune run 5.1
-and the model bench 8.9.
+KLU lacks. The run of commit c5f863b in a clean clone took 21.6 minutes on 8 cores, with
+130 CPU minutes of benches. Its longest quad run took 3.7 CPU minutes, its longest tune run 4.5
+and the model bench 8.7. The run of commit 6e3c01a, with the same figures, took 25.1 minutes
+and 152 CPU minutes.
 
 ## Drawn core
 
