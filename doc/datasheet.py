@@ -116,7 +116,7 @@ def extracted_cells(config):
 def source_of(row, netlists, extracted=()):
     if row["figure"].startswith("model."):
         return "model"
-    # signoff calls a run "schematic" unless every cell is extracted
+    # signoff labels these runs "schematic" while any cell of the run stays a schematic
     schematic = "schematic" if not extracted else f"{', '.join(extracted)} extracted, other blocks schematic"
     words = {"schematic": schematic, "layout": "extracted", "configured": "configured netlist"}
     return ", ".join(sorted({words.get(netlist, netlist) for netlist in netlists}))

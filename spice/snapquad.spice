@@ -31,6 +31,8 @@ xhbuf hin_p hin_n hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
 xxfmr hc_p hc_n vcc out_hp out_hn 0 snapquad_xfmr
 
 * estimated wire loads, pre-layout
+* The drawn core's nets carry their extracted capacitance (make pex-merged), so only the nets
+* outside the core keep an estimate here.
 xw_hcp hc_p 0 cparasitic c=4f
 xw_hcn hc_n 0 cparasitic c=4f
 * Output nets reach the pads over about 100 um.
