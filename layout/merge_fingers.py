@@ -30,9 +30,10 @@ def logical_lines(path):
     return lines
 
 
-def parse_mos(line):
+def parse_device(line, model):
+    """A four-terminal subcircuit instance of a model that matches `model`, or None."""
     fields = line.split()
-    if len(fields) < 6 or not fields[0].lower().startswith("x") or not MOS.match(fields[5]):
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or not model.match(fields[5]):
         return None
     params = OrderedDict()
     for field in fields[6:]:
@@ -40,21 +41,24 @@ def parse_mos(line):
             return None
         key, value = field.split("=", 1)
         params[key.lower()] = value
-    if "w" not in params or "l" not in params:
-        return None
     return {"name": fields[0], "nets": tuple(fields[1:5]), "model": fields[5], "params": params}
+
+
+def parse_mos(line):
+    device = parse_device(line, MOS)
+    if device is None or "w" not in device["params"] or "l" not in device["params"]:
+        return None
+    return device
 
 
 def schematic_units(path):
     """HBT instances of a schematic netlist by their four nets (lower case): the Nx of each."""
     units = {}
     for line in logical_lines(path):
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or not HBT.match(fields[5]):
-            continue
-        params = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-        nets = tuple(net.lower() for net in fields[1:5])
-        units.setdefault(nets, []).append(int(number(params.get("nx", "1"))))
+        device = parse_device(line, HBT)
+        if device is not None:
+            nets = tuple(net.lower() for net in device["nets"])
+            units.setdefault(nets, []).append(int(number(device["params"].get("nx", "1"))))
     return units
 
 
@@ -66,22 +70,17 @@ def split_hbts(lines, units):
     """
     output = []
     for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or not HBT.match(fields[5]):
-            output.append(line)
-            continue
-        params = OrderedDict((field.split("=", 1)[0].lower(), field.split("=", 1)[1]) for field in fields[6:]
-                             if "=" in field)
-        nets = tuple(net.lower() for net in fields[1:5])
-        wanted = units.get(nets, [])
-        nx = int(number(params.get("nx", "1")))
+        device = parse_device(line, HBT)
+        wanted = [] if device is None else units.get(tuple(net.lower() for net in device["nets"]), [])
+        nx = 0 if device is None else int(number(device["params"].get("nx", "1")))
         if len(wanted) < 2 or sum(wanted) != nx:
             output.append(line)
             continue
-        others = [f"{key}={value}" for key, value in params.items() if key != "nx"]
+        others = [f"{key}={value}" for key, value in device["params"].items() if key != "nx"]
         for index, count in enumerate(wanted, 1):
-            output.append(" ".join([f"{fields[0]}_{index}", *fields[1:6], f"nx={count}", *others]))
-        print(f"merge_fingers: {fields[0]} of nx={nx} on {' '.join(fields[1:5])} -> "
+            output.append(" ".join([f"{device['name']}_{index}", *device["nets"], device["model"],
+                                    f"nx={count}", *others]))
+        print(f"merge_fingers: {device['name']} of nx={nx} on {' '.join(device['nets'])} -> "
               f"{len(wanted)} instances as in the schematic")
     return output
 
@@ -158,10 +157,10 @@ def main():
             fields = [first["name"], *first["nets"], first["model"],
                       f"w={width * args.fingers:.6g}", f"l={length:.6g}", f"ng={args.fingers}"]
             fields += [f"{name}={pool[name] / pool['devices']:.6g}" for name in JUNCTIONS]
-            fields += [f"{name}={args.pre_layout if name == 'pre_layout' and args.pre_layout != 'keep' else value}"
-                       for name, value in others]
-            if args.pre_layout != "keep" and "pre_layout" not in dict(others):
-                fields.append(f"pre_layout={args.pre_layout}")
+            params = OrderedDict(others)
+            if args.pre_layout != "keep":
+                params["pre_layout"] = args.pre_layout
+            fields += [f"{name}={value}" for name, value in params.items()]
             replaced[group[0]] = " ".join(fields)
             dropped.update(group[1:])
         print(f"merge_fingers: {len(groups) * args.fingers} fingers of w={width:.6g} l={length:.6g} "
