@@ -1864,6 +1864,20 @@ sample 3), start-up at slow 1.40 to 1.63 ns. p160 reads -14.56 dBm on slow sampl
 slow runs at 147.8 GHz against the buffer's match at 160 GHz. The band rows, the tune rows and
 p160 stay in ``signoff/pending``.
 
+Waveforms of the typical quad run on the extracted core
+------------------------------------------------------
+
+The nominal quad run at typical of the CI run of commit 7d28781
+(``build/signoff/snapquad/spec/quad/tt/quad.raw`` in that clone, VTUNE 0.5 V, 75.42 GHz): the four
+bases sit at 2.293 to 2.295 V and swing 419.3 to 421.7 mV peak to peak in the last 0.3 ns before
+EN falls, and OUT_IP swings 50.6 mV and the 160 GHz output 330 mV differential. The bases grow
+from 7.4 mV peak to peak 0.8 ns after EN rises to 251 mV at 1.0 ns and full swing at 1.2 ns,
+while the supply current rises only from 68.6 to 70.9 mA. The largest collector-emitter voltage
+of any HBT is 1.210 V while the core runs, but 1.387 V before EN rises and 1.388 V during the
+growth, so the vce rows at typical are set by the idle and starting circuit, not by the swing.
+After EN falls the bases still swing 325 mV at 0.2 ns and 247 mV at 0.5 ns, with 60 and 50 mA
+drawn: the turn-off miss is the core staying on, not the tank ringing down alone.
+
 Fault build lost to a shared temporary file
 -------------------------------------------
 

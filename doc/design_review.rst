@@ -5,7 +5,8 @@ The plan was reviewed before design work began, and again later by a second read
 plan and the specification. Each finding is a failing case worked through the plan, with the
 fix taken and the test or run that covers it. The status column gives the state of the
 design at the signoff run named in the README's results table (``signoff run
-signoff/snapquad.toml``, schematic).
+signoff/snapquad.toml`` in the CI run of commit 6e3c01a, with the core on its extraction and the
+other blocks on their schematics); an earlier figure on the core's schematic is named as such.
 
 Findings of the first review
 ----------------------------
@@ -25,16 +26,18 @@ Findings of the first review
      - blocker
      - pmos in its own well on VTUNE, VGV fixed at 0.84 V and never switched, VTUNE 0.5 to
        1.7 V.
-     - tune at five VTUNE points at 0 and 85 C: tune_kvco (no sign change) and
-       tune_vox_peak (1.190 V at worst), both met at every corner.
+     - tune at five VTUNE points at 0 and 85 C: tune_kvco and tune_vox_peak. Met on the
+       core's schematic (no sign change, 1.190 V). On the extracted core no tune row has a
+       value (the oscillation decays at slow, 85 C and 1.4 V; R2-1); the five conditions that
+       ran show no sign change and 1.122 V at worst.
    * - DR-2
      - With EN low the tails carry only leakage and the middle nodes of the stacks float, so
        a follower or tail holds up to 2.6 V at fast.
      - blocker
      - 1% trickle in every tail, VBP and VBE parked by a tail replica, quad includes a
        falling EN edge.
-     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.496 V at
-       fast, 4 mV inside).
+     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.493 V at
+       fast, 7 mV inside).
    * - DR-3
      - The quad run starts every HBT at zero current, where the kit's self-heating model
        stalls, worst at slow and 0 C.
@@ -47,37 +50,38 @@ Findings of the first review
      - blocker
      - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
        transistor; the sense ring was raised to 25 fF.
-     - skew (met, 1.53 degrees at the searched VTUNE) and phase_error over ten seeds at
-       every corner (met, 2.67 degrees at worst).
+     - skew (met, 1.76 degrees at the searched VTUNE) and phase_error over ten seeds at
+       every corner (met, 2.90 degrees at worst).
    * - DR-5
      - Outputs at the collectors carry a strong second harmonic, which biases the
        zero-crossing phase and can add crossings.
      - major
      - efbuf taps the tank through a cap_cmim divider; the extractor prints the DFT phase
        error beside the zero-crossing one.
-     - h2_outputs (met, -23.8 dBc at worst) and the extractor test with a -20 dBc second
-       harmonic of known phase.
+     - h2_outputs (met, -21.6 dBc at worst, fast) and the extractor test with a -20 dBc
+       second harmonic of known phase.
    * - DR-6
      - A plain emitter follower has mu below 1 from 6.5 to 350 GHz, and its stabilising
        network loads the tank more than the coil does.
      - major
      - The stabilising network sits behind the tap divider; the tap adds at most 8 fF and
        0.83 mS.
-     - stab, mu_min 1.039 at worst.
+     - stab, mu_min 1.057 at worst.
    * - DR-7
      - A 10% area draw moves a follower's gain by 0.155 dB, so four buffers alone use the
        0.6 dB amplitude budget.
      - major
      - Four separate follower instances; a gain sigma of 0.055 dB at most.
      - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
-       beside it. Met, 0.46 dB at worst.
+       beside it. Met, 0.57 dB at worst.
    * - DR-8
      - The band moves by up to 3.6 GHz over the corners and temperature, more than the
        2.5 GHz the plan allowed.
      - major
      - Allow 4 GHz (and 5 GHz, see the second review).
-     - tune_low and tune_high at every corner, 0 and 85 C. Met: 78.3 GHz at fast and 0 C,
-       81.4 GHz at slow and 85 C.
+     - tune_low and tune_high at every corner, 0 and 85 C. Met on the core's schematic
+       (78.3 GHz at fast and 0 C, 81.4 GHz at slow and 85 C); open on the extracted core
+       (R2-1).
    * - DR-9
      - A tune run from a large initial condition can show a frequency at a dead tuning end.
      - major
@@ -94,13 +98,13 @@ Findings of the first review
      - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
      - major
      - Beta helper on VBN, no capacitor on VBN.
-     - t_bias at slow over ten seeds, met (0.255 ns).
+     - t_bias at slow over ten seeds, met (0.276 ns).
    * - DR-12
      - The serial run time of the benches exceeds the CI budget.
      - major
      - Small kicks for tune, 0.2 ps steps, one thread a run, eight runs at once.
-     - The CI log prints each bench's CPU time, the VTUNE search runs included: 167 CPU
-       minutes of benches and 26.5 minutes on 8 cores in the clean-clone run of f93f86a, with
+     - The CI log prints each bench's CPU time, the VTUNE search runs included: 130 CPU
+       minutes of benches and 21.6 minutes on 8 cores in the clean-clone run of c5f863b, with
        the benches on ngspice's KLU solver.
 
 Findings of the second review
@@ -121,18 +125,20 @@ Findings of the second review
      - major
      - The quad bench sets VTUNE for each corner to bring the nominal circuit nearest
        80 GHz (1.1 V at typical, the range's ends at slow and fast).
-     - quad_band, 79 to 81 GHz at every corner, met (79.86 to 80.13 GHz).
+     - quad_band, 79 to 81 GHz at every corner. Met on the core's schematic (79.86 to
+       80.13 GHz); open on the extracted core (73.88 to 77.09 GHz; R2-1, R2-8).
    * - 2
      - The oxide stress is read only at VTUNE 1.1 V, where it is lowest.
      - major
      - The tune bench prints the device-voltage peaks over all five VTUNE points.
-     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C. Both are met
-       (1.190 V and 0.391 V).
+     - tune_vox_peak and tune_vbc_fwd_peak at every corner, 0 and 85 C. Met on the core's
+       schematic (1.190 V and 0.391 V); no value on the extracted core (R2-1), 1.122 V and
+       0.357 V in the five conditions that ran.
    * - 3
      - A 4 GHz band shift needs 75.0 to 85.0 GHz at typical, not 75.5 to 84.5 GHz.
      - major
      - Target 75.0 and 85.0 GHz at typical (a 20 fF varactor swing).
-     - tune_low and tune_high at every corner. Met, as DR-8.
+     - tune_low and tune_high at every corner. As DR-8.
 
 Findings of the review of the first circuit
 -------------------------------------------
