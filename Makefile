@@ -10,7 +10,7 @@ PYTHON := python3
 SEED ?= 7
 SIGNOFF_CORES ?= $(shell nproc)
 
-.PHONY: typ corners mc tune skew stab tank crossings stress test extractor-test signoff pending layout layout-picture drc lvs pex model datasheet clean
+.PHONY: typ corners mc draws tune skew stab tank crossings stress test extractor-test signoff pending layout layout-picture drc lvs pex model datasheet clean
 
 # whole circuit at typical, nominal devices
 typ: stress pex-merged
@@ -23,6 +23,14 @@ corners: stress pex-merged
 # ten mismatch samples at every corner from one seed
 mc: stress pex-merged
 	signoff sim $(CONFIG) quad --corner tt,slow,fast --samples 10 --seed $(SEED) --out build/sim/mc_$(SEED)
+
+# the draws of seeds 7 and 8 at typical, two mismatch sets beside the thirty of the signoff rows
+DRAW_SEEDS := 7 8
+
+draws: stress pex-merged
+	status=0; for seed in $(DRAW_SEEDS); do \
+	    signoff sim $(CONFIG) quad --corner tt --samples 10 --seed $$seed --out build/sim/draws_$$seed || status=$$?; \
+	done; exit $$status
 
 tune skew stab tank: stress pex-merged
 	signoff sim $(CONFIG) $@ --corner tt --out build/sim/$@

@@ -1902,3 +1902,26 @@ tuning curve, and the secant through the two points (-3.6 GHz/V) carried VTUNE a
 part between 1.1 and 1.4 V. The second point is now chosen toward the aim, so the two points
 bracket it and the secant interpolates. In the CI run of commit d4d1e73 the same sample finds 1.169 V and reads
 -12.06 dBm, and no other run of the quad, skew or phase-noise benches moved.
+
+Phase error and spread on other mismatch draws
+----------------------------------------------
+
+The locked rows draw the same ten samples at each corner, and on commit e96465b their worst
+phase errors were 2.87, 2.90 and 2.79 degrees. Other draws of the same netlist miss. At typical
+(``signoff sim signoff/snapquad.toml quad --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on commit e96465b
+     - Phase error
+     - Amplitude spread
+   * - ``--samples 30`` (seeds 1 to 30, rows phase_error_30 and amp_spread_30)
+     - 0.23 to 2.87 deg, mean 1.36, standard deviation 0.72
+     - 0.05 to 0.640 dB (sample 24), mean 0.28, standard deviation 0.15
+   * - ``make draws``, seed 7
+     - 0.49 to 4.13 deg (sample 70001)
+     - up to 0.575 dB
+   * - ``make draws``, seed 8
+     - up to 2.79 deg
+     - up to 0.638 dB (sample 80001)

@@ -103,7 +103,8 @@ make test     # extractor tests, then signoff run on every configuration, then s
 ```
 
 `make corners` runs the whole circuit at every corner and `make mc SEED=7` adds ten mismatch
-samples from one seed. `make tune`, `make skew`, `make stab` and `make tank` run one bench at
+samples from one seed. `make draws` runs the typical corner on the ten samples of seeds 7 and 8,
+beside the thirty that the signoff rows draw. `make tune`, `make skew`, `make stab` and `make tank` run one bench at
 typical; `tank` prints each block's share of the tank capacitance and conductance at both ends
 of VTUNE. `make crossings` runs the crossed corners (slow devices with fast passives and the
 reverse, fast and hot at the low supply, slow and cold at the high supply), which CI does not
