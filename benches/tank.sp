@@ -20,10 +20,11 @@ rtune vtune_in vtune 1k
 xbias iref en vbn vbp vbe vbh vcas vgv vcc 0 snapquad_bias
 xcore core_ip core_qp core_in core_qn p cm_i cm_q vbn vbp vtune vgv vcc 0 snapquad_core
 xcoils coil_ip coil_in coil_qp coil_qn p 0 snapquad_coils
-xbuf_ip buf_ip out_ip vbn vbe vcc 0 snapquad_efbuf
-xbuf_qp buf_qp out_qp vbn vbe vcc 0 snapquad_efbuf
-xbuf_in buf_in out_in vbn vbe vcc 0 snapquad_efbuf
-xbuf_qn buf_qn out_qn vbn vbe vcc 0 snapquad_efbuf
+xr_vbn_ef vbn vbn_ef 0 rppd w=4e-6 l=0.5e-6 b=0
+xbuf_ip buf_ip out_ip vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_qp buf_qp out_qp vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_in buf_in out_in vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_qn buf_qn out_qn vbn_ef vbe vcc 0 snapquad_efbuf
 xhbuf cm_i cm_q hc_p hc_n vbn vbh vcas vcc 0 snapquad_hbuf
 xxfmr hc_p hc_n vcc out_hp out_hn 0 snapquad_xfmr
 rl_ip out_ip 0 50

@@ -1907,8 +1907,8 @@ Phase error and spread on other mismatch draws
 ----------------------------------------------
 
 The locked rows draw the same ten samples at each corner, and on commit e96465b their worst
-phase errors were 2.87, 2.90 and 2.79 degrees. Other draws of the same netlist miss. At typical
-(``signoff sim signoff/snapquad.toml quad --corner tt``):
+phase errors were 2.87, 2.90 and 2.79 degrees. Other draws of the same netlist missed. At
+typical (``signoff sim signoff/snapquad.toml quad --corner tt``):
 
 .. list-table::
    :header-rows: 1
@@ -1925,3 +1925,173 @@ phase errors were 2.87, 2.90 and 2.79 degrees. Other draws of the same netlist m
    * - ``make draws``, seed 8
      - up to 2.79 deg
      - up to 0.638 dB (sample 80001)
+
+The draws of one device class at a time show where the error comes from. The kit's mismatch
+expressions take no random number for a device whose ``mm_ok`` is 0, so switching a class off
+moves every later draw and changes the sample. These runs therefore used a scratch copy of the
+kit's mismatch libraries, outside the project, in which every device takes its random numbers and
+``mm_ok`` only scales the deviation. With every class on, the copy gives the kit's samples. Each
+run holds EN high from a 20 mV quadrature kick at VTUNE 0.5 V, typical, and reads the last
+24 periods of 1.2 ns. It reads 4.07 degrees and 0.553 dB on sample 70001, where the quad run
+reads 4.13 degrees and 0.575 dB.
+
+.. list-table:: One class drawn, the others nominal: phase error at the outputs and at the tanks, amplitude spread
+   :header-rows: 1
+
+   * - Class drawn
+     - Sample 70001
+     - Sample 80001
+   * - every device
+     - 4.07 and 2.50 deg, 0.553 dB
+     - 2.77 and 2.61 deg, 0.625 dB
+   * - core HBTs
+     - 2.35 and 2.34 deg, 0.382 dB
+     - 2.69 and 2.69 deg, 0.429 dB
+   * - core tails
+     - 1.02 and 0.26 deg, 0.219 dB
+     - 0.49 and 0.26 deg, 0.087 dB
+   * - efbuf resistors and capacitors
+     - 0.36 and 0.12 deg, 0.081 dB
+     - 0.10 and 0.06 deg, 0.106 dB
+   * - efbuf tails
+     - 0.31 and 0.09 deg, 0.200 dB
+     - 0.20 and 0.08 deg, 0.080 dB
+   * - efbuf followers
+     - 0.07 and 0.08 deg, 0.069 dB
+     - 0.12 and 0.09 deg, 0.082 dB
+   * - core resistors, core capacitors, ring cells, bias block or 160 GHz buffer
+     - 0.08 deg or less, 0.02 dB or less
+     - 0.15 deg or less, 0.03 dB or less
+
+The same runs with nominal models and one fixed one-sigma change give the sensitivities below
+(a half's or a buffer's units moved together in area, a resistor in length). The kit's HBT
+parameters were split in a second scratch copy to name the part of the area draw that acts.
+The responses add linearly (two halves moved together give the sum of each alone within
+0.01 degree). Taken as independent Gaussians over the four halves and buffers, the table
+predicts a phase error of mean 1.47 and standard deviation 0.68 degrees and a spread of mean
+0.30 and standard deviation 0.135 dB, against 1.36, 0.72, 0.28 and 0.15 in the thirty samples.
+
+.. list-table:: Largest change of one ring step and of one output's amplitude for one sigma, commit e96465b
+   :header-rows: 1
+
+   * - One sigma of
+     - Step at the outputs
+     - Step at the tanks
+     - Amplitude
+   * - one half's six core HBTs (4.1% area)
+     - 0.70 deg
+     - 0.61 deg
+     - 0.059 dB
+   * - the same, base-collector capacitance alone
+     - 0.57 deg
+     -
+     -
+   * - the same, base-emitter capacitance alone
+     - 0.26 deg
+     -
+     -
+   * - the same, currents, base or emitter resistance alone
+     - 0.08 deg or less
+     -
+     -
+   * - one half's tail, two Nx=6 instances (7.1% area)
+     - 0.32 deg
+     - 0.10 deg
+     - 0.032 dB
+   * - one efbuf's fourteen tail units (2.7%)
+     - 0.19 deg
+     - 0.01 deg
+     - 0.046 dB
+   * - one efbuf's 280 ohm shunt (1.5%)
+     - 0.18 deg
+     - 0.01 deg
+     - 0.006 dB
+   * - one efbuf's four followers (5%)
+     - 0.10 deg
+     - 0.01 deg
+     - 0.048 dB
+   * - one efbuf's 6 fF tap capacitor (0.5%)
+     - 0.03 deg
+     -
+     - 0.025 dB
+
+There are two causes. In the tank, a half whose HBTs draw more base-collector capacitance runs
+slower, and the quadrature mode of the opposite sense takes up the difference: one sigma on one
+half adds that mode at 0.60% of the wanted one, and the I/Q error follows. Only the sense
+ring's one-way conductance rejects that mode, about 2 omega C_X Re(a), where a, the emitter
+swing over the base swing, reads 0.51 to 0.52 at -29 to -33 degrees in every variant below. At the outputs, the
+core tails' draws leave an 80 GHz ripple on VBN, because their collector currents through the
+base-collector capacitance no longer cancel, and every efbuf tail turns that ripple into output
+current. The efbuf's own tail, shunt and followers add steps that the tank does not carry.
+
+The lock was measured against every lever that the core offers, as the change of the
+0.70 degree sensitivity of the first row above (scratch copies of the extracted core, VTUNE 0.5 V,
+typical):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sensitivity
+     - Cost
+   * - pair coupling 0.70 in place of 0.611
+     - 0.68 deg
+     -
+   * - C_E 12, 16 or 25 fF in place of 20 fF
+     - 0.69 to 0.71 deg
+     - p160 -2.9 dB at 12 fF
+   * - R_CM halved or doubled, R_SH or the star resistor four times larger
+     - 0.70 deg
+     -
+   * - 1 kohm of loss at each base
+     - 0.67 deg
+     - swing -1.1 dB
+   * - core current 26% higher
+     - 0.66 deg
+     - power +16 mW
+   * - ring cells 20% or 40% wider
+     - 0.65 or 0.61 deg
+     - band -1.6 or -3.0 GHz, p160 -1.2 or -2.5 dB
+   * - five or four core units a half
+     - 0.62 or 0.52 deg
+     - p160 -3.0 or -9.2 dB at typical; five units with a 55 ohm emitter resistor swing 5 dB less
+       at slow and 85 C
+   * - emitter resistor 100 ohm in place of 40 ohm
+     - 0.67 deg
+     - tail base-collector 0.41 V at slow (run with five core units)
+   * - no extracted capacitance on the emitter and tail nets (a bound)
+     - 0.72 to 0.75 deg
+     -
+
+None of them buys the lock without a row that is already open (the band, the 160 GHz output,
+start-up margin at slow and 85 C), so the core stays as it is, and the lock waits for the tank
+that the band needs. At VTUNE 1.7 V, where the ring is largest, the sensitivity is 0.55 degrees,
+so a centred band also stiffens the lock.
+
+The first attempt kept the circuit and wrote each tail output in the core's schematic as its six
+drawn units, each with its own draw, and gave the efbuf shunt nine times the area. That moves
+every draw of the core. On its thirty samples (``signoff sim ... --samples 30 --out
+build/sim/v1_30``, scratch) the phase error read 3.85, 3.15, 3.07 and 2.95 degrees on samples 22,
+2, 3 and 27 and the spread 0.789 dB on sample 22, and the areas that the kit drew for those
+samples (read from each HBT instance) put the core HBTs alone at 3.10, 2.60, 3.17 and 2.46 degrees
+by the table above. It was not kept: the tail model is more faithful, but it changes no silicon,
+and on its draws the locked typical row misses through the core HBTs, which it does not touch.
+
+The fix removes the output path and leaves the core's draws as they were. The four efbuf tails
+take VBN through one 50 ohm branch in the top netlist, whose node their bases hold at 80 GHz
+(about 0.4 pF), so the core tails' ripple stays on VBN. A resistor at each buffer's own tail
+bases was tried first: at 100 to 350 ohm each base floats at 160 GHz and the second harmonic at
+fast rises to -19.8 to -19.9 dBc, and a local capacitor there slows the bias settling at slow to
+0.42 to 0.45 ns. A 30 ohm tail resistor in each buffer, to keep the tail's capacitance off the
+output, took the tail's base-collector voltage at slow to 0.407 V. The shunt is nine times its least area (4.5 by 4.57 um). With both, one sigma of one
+core tail moves a step by 0.16 degrees at the outputs against 0.10 at the tanks, and the shunt
+by 0.07 degrees. The linear budget becomes a mean of 1.29 and a standard deviation of
+0.62 degrees, and a spread of 0.285 and 0.130 dB.
+
+What remains is the core HBTs' share, about 0.6% of draws over 3 degrees from them alone. By the
+budget, about 1 draw in 85 still misses the phase row and 1 in 50 the spread row.
+
+On the fixed circuit ``make draws`` reads 0.57 to 2.60 degrees and at most 0.549 dB for seed 7, and
+0.62 to 2.89 degrees (sample 80001) and at most 0.422 dB for seed 8. Nominal runs at slow and fast
+(``--out build/w_v2_corners``) read t_bias 0.281 and 0.287 ns, the second harmonic -27.7 and
+-21.5 dBc and the base-collector peak 0.359 and 0.296 V.

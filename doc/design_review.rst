@@ -243,3 +243,8 @@ fixed once more. The status column gives the state at the signoff run named in t
        TopMetal2 lines and gaps) and an I-to-Q coupling of -0.0063 from ``spice/coils.py``.
      - phase_error and amp_spread over ten seeds at every corner; p160. Both met; p160 open
        as R2-3.
+   * - Draws
+     - Draws beside the ten fixed seeds missed: 4.13 deg on sample 70001, 0.640 dB on sample 24.
+     - major
+     - Buffer tails on one 50 ohm VBN branch, shunt at nine times its area.
+     - phase_error_30, amp_spread_30, make draws.

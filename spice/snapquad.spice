@@ -19,10 +19,13 @@ xcore b_ip b_qp b_in b_qn p cm_i cm_q vbn vbp vtune vgv vcc 0 snapquad_core
 xcoils b_ip b_in b_qp b_qn p 0 snapquad_coils
 
 * 80 GHz outputs
-xbuf_ip b_ip out_ip vbn vbe vcc 0 snapquad_efbuf
-xbuf_qp b_qp out_qp vbn vbe vcc 0 snapquad_efbuf
-xbuf_in b_in out_in vbn vbe vcc 0 snapquad_efbuf
-xbuf_qn b_qn out_qn vbn vbe vcc 0 snapquad_efbuf
+* The four buffer tails take VBN through one 50 ohm branch. Their bases together hold it at
+* 80 GHz, so the ripple that mismatched core tails leave on VBN does not reach the outputs.
+xr_vbn_ef vbn vbn_ef 0 rppd w=4e-6 l=0.5e-6 b=0
+xbuf_ip b_ip out_ip vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_qp b_qp out_qp vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_in b_in out_in vbn_ef vbe vcc 0 snapquad_efbuf
+xbuf_qn b_qn out_qn vbn_ef vbe vcc 0 snapquad_efbuf
 
 * 160 GHz output
 xmatch_i cm_i hin_p 0 snapquad_match_coil

@@ -7,7 +7,7 @@ xc1 IN tap cap_cmim w=2.0u l=2.0u $ 6 fF, 4.9 fF into the tank at typical with t
 xc2 tap VEE cap_cmim w=1.6u l=1.6u $ 4 fF, fixed share of the lower leg so that the follower's junctions set less of the tap ratio
 
 * bias and damp the base
-xrsh tap bias VEE rppd w=1.5e-6 l=1.36e-6 b=0 $ 280 ohm shunt, outweighs the follower's negative input conductance
+xrsh tap bias VEE rppd w=4.5e-6 l=4.57e-6 b=0 $ 280 ohm shunt, outweighs the follower's negative input conductance; nine times the least area, because its spread turns the tap's phase
 xrf VBE bias VEE rppd w=0.5e-6 l=1.09e-6 b=0 $ 700 ohm, isolates the four buffers on the shared VBE line
 xcd bias VEE cap_cmim w=9.95u l=9.95u $ 150 fF, AC ground for the shunt, only 0.1 ns so the base follows VBE across EN edges
 
