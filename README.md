@@ -71,8 +71,8 @@ judged. The model's frequency agrees with the transistors within 0.11% at five t
 and its tuning curve spans 69.8 to 75.2 GHz at typical. The skew bench reads 1.76 degrees of
 I/Q error at the searched VTUNE (0.5 V) and 1.23 at 1.7 V (limit 2.8). Open rows: the band
 (quad_band, the tune rows, model_tune_high), the 160 GHz output at slow (-14.56 dBm on sample
-6, with the slow runs at 147.8 GHz, off the buffer's match at 160 GHz) and the turn-off time
-(0.68 ns everywhere). The peak collector-emitter voltage at fast, 1.493 V, is met by 7 mV. The
+6), and by far more with slow transistors at 85 C, which the corners do not run, and the
+turn-off time (0.68 ns everywhere). The peak collector-emitter voltage at fast, 1.493 V, is met by 7 mV. The
 phase-noise row is a Leeson estimate from `.noise` and the idle tank's Q, not a periodic noise
 analysis. The same table with the core on its schematic is in this file at commit 5fe9c8b
 (CI run of commit f93f86a).
