@@ -3,6 +3,7 @@
 
 import csv
 import io
+import math
 import os
 import sys
 
@@ -30,24 +31,34 @@ VTUNE = 1.1
 PPP = 10
 
 
+# NumPy's exp and cos take CPU-specific vector paths that can differ in the last bit between
+# machines, so the committed cases use the C library's scalar functions.
+def exp(x):
+    return np.array([math.exp(v) for v in np.ravel(x)]).reshape(np.shape(x))
+
+
+def cos(x):
+    return np.array([math.cos(v) for v in np.ravel(x)]).reshape(np.shape(x))
+
+
 def envelope(t, decay_per_ns=0.0):
-    grow = np.exp(-2.0 * GROWTH * np.maximum(t - T_KICK, 0.0))
+    grow = exp(-2.0 * GROWTH * np.maximum(t - T_KICK, 0.0))
     a = 1.0 / np.sqrt(1.0 + (1.0 / A0_SQUARED - 1.0) * grow)
-    return np.where(t < T_KICK, 0.0, a) * np.exp(-decay_per_ns * 1e9 * t)
+    return np.where(t < T_KICK, 0.0, a) * exp(-decay_per_ns * 1e9 * t)
 
 
 def model_run(seed, start_full=False, decay_per_ns=0.0):
     rng = np.random.default_rng(seed)
     t = mc.time_grid(rng, [(0.0, 1.0 / F0 / PPP)], [T_KICK], T_END)
-    a = np.where(t < T_KICK, 0.0, 1.0) * np.exp(-decay_per_ns * 1e9 * t) if start_full \
+    a = np.where(t < T_KICK, 0.0, 1.0) * exp(-decay_per_ns * 1e9 * t) if start_full \
         else envelope(t, decay_per_ns)
     theta = 2 * np.pi * F0 * t + 0.3
     vec = [("time", t), ("v(vtune)", np.full_like(t, VTUNE))]
-    vec += [(f"v({n})", 1e-3 * amp * a * np.cos(theta - np.radians(lag)))
+    vec += [(f"v({n})", 1e-3 * amp * a * cos(theta - np.radians(lag)))
             for n, amp, lag in zip(("out_ip", "out_qp", "out_in", "out_qn"), AMPS_MV, LAGS_DEG)]
-    diff = 1e-3 * H2_AMP_MV * a * a * np.cos(2 * theta - np.radians(H2_LAG_DEG))
+    diff = 1e-3 * H2_AMP_MV * a * a * cos(2 * theta - np.radians(H2_LAG_DEG))
     vec += [("v(out_hp)", 0.02 + diff / 2), ("v(out_hn)", 0.02 - diff / 2)]
-    vec += [("v(b_ip)", 2.25 + 1e-3 * TANK_MV * a * np.cos(theta - 0.4))]
+    vec += [("v(b_ip)", 2.25 + 1e-3 * TANK_MV * a * cos(theta - 0.4))]
     return vec
 
 
