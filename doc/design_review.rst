@@ -243,6 +243,70 @@ fixed once more. The status column gives the state at the signoff run named in t
        TopMetal2 lines and gaps) and an I-to-Q coupling of -0.0063 from ``spice/coils.py``.
      - phase_error and amp_spread over ten seeds at every corner; p160. Both met; p160 open
        as R2-3.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The drawn core's clean-clone run was read with its waveforms, and the tank bench was run on copies
+of the merged extraction. The fixes of R3-1 to R3-7 are not built yet, and each open part stands
+in ``signoff/pending``. The last row is a later finding on the mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R3-1
+     - The layout sub-budget left out gate a, the ring well's junction and the coupling's own
+       plate, so slow at 85 C would top out near 79.3 to 80.5 GHz.
+     - blocker
+     - A 10 fF layout budget with every line counted, and a schematic cut of about 10 fF.
+     - The tank bench's split on the final extraction; tune_high at slow and 85 C. Open: not
+       built, the band rows stand in pending.
+   * - R3-2
+     - The tank bench reads 1.6 fF above the tune bench at the high-C end.
+     - blocker
+     - The plan is set in the tune bench's terms; the tank bench splits shares only, with its
+       offsets measured on each netlist.
+     - tune_low at fast and 0 C; the offsets in the design notes. Open: not built.
+   * - R3-3
+     - The ring well's junction cuts the ring's transfer capacitance by 12 to 16%.
+     - major
+     - The junction goes into the element's schematic; the least transfer stays at 24 fF.
+     - skew_low_end with the junction in. Open: the junction is in no run
+       (snapquad_var_well_junction); skew_low_end met without it.
+   * - R3-4
+     - A wider VTUNE range crosses flat band or overstresses the oxide.
+     - major
+     - The pin range follows the varactor's window over corners and temperature.
+     - tune_vox_peak and tune_kvco at both ends of the stated range. Open: no tune row has a
+       value on the extracted core.
+   * - R3-5
+     - The 3.5 dB that p160 lacks at slow would cost 39 mW through the core.
+     - major
+     - The dB come from the 160 GHz buffer or its match; C_E's cut is booked against p160.
+     - p160 at slow on the extracted core after the cut; power. Open: p160 in pending.
+   * - R3-6
+     - At slow and 85 C the core's negative conductance falls to 0.65 to 1.12 times the loss.
+     - blocker
+     - Project row startup_margin, 1.5 at least at every corner, temperature and VTUNE point.
+     - startup_margin; tune at slow and 85 C. Open: the row is not built
+       (snapquad_startup_margin).
+   * - R3-7
+     - A tune end that only holds its kick counts as tuned.
+     - major
+     - A frequency counts only after the output has grown four times from its kick.
+     - An extractor test with a flat small ring; tune at slow and 85 C. Open: not built
+       (snapquad_tune_growth).
+   * - R3-8
+     - The phase-noise bench ended in a double free at fast.
+     - major
+     - The deck ends cleanly at every corner.
+     - phase_noise with a value at all three corners in CI.
    * - Draws
      - Draws beside the ten fixed seeds missed: 4.13 deg on sample 70001, 0.640 dB on sample 24.
      - major
