@@ -33,12 +33,16 @@ PPP = 10
 
 # NumPy's exp and cos take CPU-specific vector paths that can differ in the last bit between
 # machines, so the committed cases use the C library's scalar functions.
+def scalar(function, x):
+    return np.array([function(v) for v in np.ravel(x)]).reshape(np.shape(x))
+
+
 def exp(x):
-    return np.array([math.exp(v) for v in np.ravel(x)]).reshape(np.shape(x))
+    return scalar(math.exp, x)
 
 
 def cos(x):
-    return np.array([math.cos(v) for v in np.ravel(x)]).reshape(np.shape(x))
+    return scalar(math.cos, x)
 
 
 def envelope(t, decay_per_ns=0.0):
