@@ -2083,7 +2083,8 @@ take VBN through one 50 ohm branch in the top netlist, whose node their bases ho
 bases was tried first: at 100 to 350 ohm each base floats at 160 GHz and the second harmonic at
 fast rises to -19.8 to -19.9 dBc, and a local capacitor there slows the bias settling at slow to
 0.42 to 0.45 ns. A 30 ohm tail resistor in each buffer, to keep the tail's capacitance off the
-output, took the tail's base-collector voltage at slow to 0.407 V. The shunt is nine times its least area (4.5 by 4.57 um). With both, one sigma of one
+output, took the tail's base-collector voltage at slow to 0.407 V. The shunt is nine times its
+least area (4.5 by 4.57 um). With both, one sigma of one
 core tail moves a step by 0.16 degrees at the outputs against 0.10 at the tanks, and the shunt
 by 0.07 degrees. The linear budget becomes a mean of 1.29 and a standard deviation of
 0.62 degrees, and a spread of 0.285 and 0.130 dB.
@@ -2091,7 +2092,141 @@ by 0.07 degrees. The linear budget becomes a mean of 1.29 and a standard deviati
 What remains is the core HBTs' share, about 0.6% of draws over 3 degrees from them alone. By the
 budget, about 1 draw in 85 still misses the phase row and 1 in 50 the spread row.
 
-On the fixed circuit ``make draws`` reads 0.57 to 2.60 degrees and at most 0.549 dB for seed 7, and
-0.62 to 2.89 degrees (sample 80001) and at most 0.422 dB for seed 8. Nominal runs at slow and fast
-(``--out build/w_v2_corners``) read t_bias 0.281 and 0.287 ns, the second harmonic -27.7 and
--21.5 dBc and the base-collector peak 0.359 and 0.296 V.
+In the CI run of commit 9f666b3 the ten-seed rows read at most 2.18, 2.21 and 2.14 degrees and
+0.49, 0.46 and 0.50 dB at typical, slow and fast (2.87, 2.90, 2.79 degrees and 0.55, 0.51,
+0.57 dB before), and the thirty typical draws 0.19 to 2.21 degrees. The spread over the thirty
+draws still misses, 0.766 dB on sample 14 and 0.613 dB on sample 24, with 0.446 and 0.373 dB at
+the tanks. The buffer draws are new ones, because the branch's resistor draws before them. On
+sample 14 (steady run, one class at a time as above) the core HBTs give +0.19 dB on OUT_IP and
+-0.19 dB on OUT_QN, the buffer tail units +0.12 dB and the followers +0.07 dB on OUT_IP, and
+the buffer resistors and capacitors -0.04 dB on OUT_QN, all in the direction that widens the
+spread. ``make draws`` reads 0.57 to 2.60 degrees and at most 0.549 dB for seed 7, and 0.62 to
+2.89 degrees (sample 80001) and at most 0.422 dB for seed 8. The same run reads t_bias up to
+0.285 ns at slow, the second harmonic -27.7 and -21.5 dBc at slow and fast, and the peak
+collector-emitter voltage 1.490 V at fast. The row stays open. The buffers' amplitude draws
+(0.046 and 0.048 dB for one sigma of the tail units and of the followers) are the next to cut,
+but the core HBTs' 0.059 dB stays the largest.
+
+Amplitude spread of the output buffers
+--------------------------------------
+
+In the CI run of commit 9f666b3 the spread over the thirty typical draws read 0.766 dB on sample
+14 and 0.613 dB on sample 24, where the tank nodes alone spread 0.446 and 0.373 dB. The four
+buffers' own draws make up the rest, up to 0.31 dB, against the 0.2 dB and the gain sigma of
+0.055 dB a buffer that the plan gives them.
+
+A budget bench measured what moves one buffer's gain. It is a scratch deck outside the project:
+the bias block, the 50 ohm VBN branch and four buffers wired as in the top netlist, each IN driven
+by an ideal 75.4 GHz source at the tank's 2.295 V and each OUT on 50 ohm, with an AC analysis
+from IN to OUT. A scratch copy of the kit's HBT library takes the area and each junction
+capacitance as instance parameters, so that one class of one buffer can be moved by one sigma of
+its draw: 10% of an instance's area over the root of the number of instances, 0.5% for the 6 fF
+tap capacitor, 0.625% for the 4 fF one, and the kit's 1.5% sheet-resistance deviation for the
+shunt, taken without area scaling. Transient runs with 0.2 V at the tank give the same changes
+within 0.01 dB and 0.02 degrees.
+
+.. list-table:: Gain and phase of one buffer for one sigma of one class, typical
+   :header-rows: 1
+
+   * - One sigma of
+     - Before
+     - After
+   * - the tail units (14 at 0.5 mA, after 6 at 1 mA)
+     - -0.050 dB, -0.13 deg
+     - -0.035 dB, +0.01 deg
+   * - the followers (4 at 1.75 mA, after 3 at 2 mA)
+     - -0.060 dB, +0.08 deg
+     - -0.028 dB, +0.15 deg
+   * - the 6 fF tap capacitor
+     - +0.033 dB, -0.01 deg
+     - +0.032 dB, -0.01 deg
+   * - the 4 fF lower tap capacitor
+     - -0.007 dB, -0.01 deg
+     - -0.008 dB, -0.01 deg
+   * - the shunt
+     - +0.005 dB, -0.20 deg
+     - 0.000 dB, -0.18 deg
+   * - root sum of squares, typical
+     - 0.086 dB, 0.25 deg
+     - 0.056 dB, 0.24 deg
+   * - root sum of squares, slow and fast
+     - 0.080 and 0.093 dB, 0.23 and 0.27 deg
+     - 0.051 and 0.065 dB, 0.24 and 0.24 deg
+
+Two causes set the old buffer's terms. The fourteen tail units put about 34 fF of junction
+capacitance (by the model's parameters) on the emitter node, and an ideal 7 mA source in their place raises the gain by
+2.3 dB. Their area draw acts through that capacitance, -0.034 dB through the base-collector
+junctions and -0.020 dB through the collector-substrate junctions, while the current that it
+moves gives +0.003 dB. The followers' base-collector capacitance, about 7.4 fF for four, is the
+largest capacitance at the tap, so their area draw moves the tap ratio: -0.145 dB through it and
+-0.026 dB through the base-emitter capacitance, against +0.11 dB through the resistances and the
+knee current (2.25 mA a unit), which grow with the area.
+
+The buffer now has three followers at 2 mA, near the knee current, where the draw's gain
+through fT offsets more of its loss through the junctions. The tail has six units at 1 mA with
+270 ohm degeneration in place of fourteen at 0.5 mA, so less drawn capacitance loads the emitter,
+and VBN, which their base current loads, reads 0.4 mV higher at slow than before. A 35 fF cap_cmim on the tail node gives
+back the capacitance and the 2f roll-off of the eight units that went, with a tenth of their
+spread (0.07 fF against 0.7 fF for one sigma). Without it, on a trial with four units, the
+second harmonic at fast rose from -21.5 to -20.4 dBc. The shunt is 360 ohm, so the tap loads the tank with 0.127 mS at typical, as
+280 ohm did with four followers (0.130 mS). Each buffer draws 6 mA in place of 7.
+
+Four variants were left out, each for a named cost. Four tail units at 1.75 mA cut the tail term
+to -0.033 dB, but at that density their base current pulls VBN down by 2.2 mV at slow, the core
+current falls with it, and the tank swing at slow fell 0.7% and the 160 GHz output 0.12 dB. A
+550 ohm shunt won that back but raised the followers' phase term to +0.24 degrees, and on that
+circuit the thirty draws read 2.93 degrees on sample 14, with a buffer phase step deviation of
+0.50 degrees. The 35 fF capacitor on the emitter node in place of the tail node brought the
+buffer's stability factor down to 1.054. A 5.1 fF tap capacitor in place of the 360 ohm shunt
+moved the band up 0.3 GHz, but cost 1 dB of output and still lowered the 160 GHz output at slow
+by 0.07 dB.
+
+The runs below are ``signoff sim signoff/snapquad.toml quad`` on the changed circuit, against the
+same runs of commit aa0839e, whose circuit is that of 8e14462. The core's draws are the same in both, because the core comes
+before the buffers in the top netlist, and the buffers' draws are new ones. Nominal devices at
+typical, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Frequency
+     - 75.40, 73.86, 77.06 GHz
+     - 75.45, 73.92, 77.12 GHz
+   * - 160 GHz output
+     - -8.67, -13.81, -6.31 dBm
+     - -8.66, -13.83, -6.28 dBm
+   * - Second harmonic at the outputs
+     - -24.2, -27.7, -21.5 dBc
+     - -24.7, -28.1, -22.0 dBc
+   * - Output amplitude (OUT_IP)
+     - 24.3, 20.6, 25.9 mV
+     - 22.0, 18.4, 23.8 mV
+   * - Supply power
+     - 177.0, 163.1, 191.5 mW
+     - 166.7, 153.6, 179.8 mW
+   * - Bias settling
+     - 0.262, 0.281, 0.287 ns
+     - 0.239, 0.252, 0.267 ns
+
+With ``--samples 10`` at every corner the phase error reads at most 2.20, 2.19 and 2.16 degrees
+and the spread 0.49, 0.48 and 0.47 dB at typical, slow and fast. The 160 GHz output at slow reads
+-14.25 dBm at worst (sample 6), the peak collector-emitter voltage 1.489 V at fast, the
+base-collector peak 0.370 V at slow and t_bias 0.255 ns at slow. The stability factor of the
+buffer is 1.108, 1.099 and 1.118. Over the thirty typical draws (``--samples 30``) the spread has a
+mean of 0.221 dB against 0.281 dB, and the phase error 1.24 degrees against 1.20. Taken from
+each output's amplitude and phase over its tank node's, the buffers' gain deviation is 0.065 dB
+against 0.091 dB and their phase step deviation 0.307 degrees against 0.306. ``make draws``
+reads 0.51 to 2.28 degrees and at most 0.419 dB for seed 7, and 0.55 to 2.93 degrees and at most
+0.557 dB, both on sample 80001, for seed 8.
+
+The spread still misses on sample 14, 0.622 dB with 0.448 dB at the tanks, and reads 0.49 dB at
+most on the other 29. The phase error reads 0.21 to 2.67 degrees (2.21 before, on the old buffer
+draws). Sample 14 leaves the buffers 0.15 dB, and the mean range of four buffers at 0.065 dB
+each is 0.13 dB. What remains in a buffer is three terms of the same size, and the tap capacitor's
+is set by its 6 fF, which the band's budget does not let grow. This was the third attempt at the
+row, after the core tails as drawn units and the shared VBN branch with the wider shunt, so the
+row stays open with this figure. The tanks' share comes from the core HBTs' base-collector
+capacitance and waits for the tank that the band needs.
