@@ -58,7 +58,9 @@ let f_noise_lo = f0_hz - 1e9
 let f_noise_hi = f0_hz + 1e9
 
 * noise current at the tank with the core running, at the carrier
-* KLU has no noise analysis in ngspice 45, so this one runs on Sparse
+* KLU has no noise analysis in ngspice 45, so this one runs on Sparse. Reload first, because
+* from the last point of the oscillating run Sparse finds no operating point at slow.
+reset
 option sparse
 noise v(b_ip, b_in) itest lin 3 $&f_noise_lo $&f_noise_hi
 rusage time

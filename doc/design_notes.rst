@@ -2229,4 +2229,18 @@ each is 0.13 dB. What remains in a buffer is three terms of the same size, and t
 is set by its 6 fF, which the band's budget does not let grow. This was the third attempt at the
 row, after the core tails as drawn units and the shared VBN branch with the wider shunt, so the
 row stays open with this figure. The tanks' share comes from the core HBTs' base-collector
-capacitance and waits for the tank that the band needs.
+capacitance and waits for the tank that the band needs. The CI run of commit 56917b5 reads the
+same figures as these runs.
+
+Phase-noise bench without an operating point at slow
+----------------------------------------------------
+
+In the CI run of commit 56917b5 the phase-noise bench gave no value at slow. Its noise analysis
+runs on Sparse after the oscillating transient, and from that run's last point Sparse found no
+operating point ("Timestep too small" at the bias reference HBT, gmin and source stepping both
+failed). The same circuit's operating point converges at once from scratch. The bench now
+reloads the circuit before the noise analysis. The analysis run from the end of the transient did
+not linearise about the same point either: at typical on commit aa0839e the reload raises the tank's noise
+current by 4% and moves the estimate from -99.88 to -99.71 dBc/Hz. With the reload the bench
+reads -99.68, -99.13 and -99.34 dBc/Hz at typical, slow and fast (``signoff sim
+signoff/snapquad.toml pnoise`` at each corner, with the buffers of commit 56917b5).

@@ -5,7 +5,7 @@ The plan was reviewed before design work began, and again later by a second read
 plan and the specification. Each finding is a failing case worked through the plan, with the
 fix taken and the test or run that covers it. The status column gives the state of the
 design at the signoff run named in the README's results table (``signoff run
-signoff/snapquad.toml`` in the CI run of commit 6e3c01a, with the core on its extraction and the
+signoff/snapquad.toml`` in the CI run of commit 56917b5, with the core on its extraction and the
 other blocks on their schematics); an earlier figure on the core's schematic is named as such.
 
 Findings of the first review
@@ -36,8 +36,8 @@ Findings of the first review
      - blocker
      - 1% trickle in every tail, VBP and VBE parked by a tail replica, quad includes a
        falling EN edge.
-     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.493 V at
-       fast, 7 mV inside).
+     - vce_peak (locked, fast) and vce_peak_corners over ten seeds, both met (1.489 V at
+       fast, 11 mV inside).
    * - DR-3
      - The quad run starts every HBT at zero current, where the kit's self-heating model
        stalls, worst at slow and 0 C.
@@ -50,15 +50,15 @@ Findings of the first review
      - blocker
      - Lock-stiffness budget of 1.4 degrees per fF; four separate instances per core
        transistor; the sense ring was raised to 25 fF.
-     - skew (met, 1.76 degrees at the searched VTUNE) and phase_error over ten seeds at
-       every corner (met, 2.90 degrees at worst).
+     - skew (met, 1.78 degrees at the searched VTUNE) and phase_error over ten seeds at
+       every corner (met, 2.20 degrees at worst).
    * - DR-5
      - Outputs at the collectors carry a strong second harmonic, which biases the
        zero-crossing phase and can add crossings.
      - major
      - efbuf taps the tank through a cap_cmim divider; the extractor prints the DFT phase
        error beside the zero-crossing one.
-     - h2_outputs (met, -21.6 dBc at worst, fast) and the extractor test with a -20 dBc
+     - h2_outputs (met, -22.0 dBc at worst, fast) and the extractor test with a -20 dBc
        second harmonic of known phase.
    * - DR-6
      - A plain emitter follower has mu below 1 from 6.5 to 350 GHz, and its stabilising
@@ -71,9 +71,10 @@ Findings of the first review
      - A 10% area draw moves a follower's gain by 0.155 dB, so four buffers alone use the
        0.6 dB amplitude budget.
      - major
-     - Four separate follower instances; a gain sigma of 0.055 dB at most.
+     - Separate follower and tail-unit instances; a gain sigma of 0.055 dB at most.
      - amp_spread over ten seeds at every corner, with the spread at the tank nodes printed
-       beside it. Met, 0.57 dB at worst.
+       beside it. Met, 0.49 dB at worst; over the thirty typical draws open (0.622 dB, Draws).
+       A buffer's gain deviation over those draws is 0.065 dB, over the plan's 0.055 dB.
    * - DR-8
      - The band moves by up to 3.6 GHz over the corners and temperature, more than the
        2.5 GHz the plan allowed.
@@ -98,14 +99,14 @@ Findings of the first review
      - VBN drives about 210 fC from off to on, which IREF alone needs 0.42 ns to supply.
      - major
      - Beta helper on VBN, no capacitor on VBN.
-     - t_bias at slow over ten seeds, met (0.276 ns).
+     - t_bias at slow over ten seeds, met (0.255 ns).
    * - DR-12
      - The serial run time of the benches exceeds the CI budget.
      - major
      - Small kicks for tune, 0.2 ps steps, one thread a run, eight runs at once.
-     - The CI log prints each bench's CPU time, the VTUNE search runs included: 130 CPU
-       minutes of benches and 21.6 minutes on 8 cores in the clean-clone run of c5f863b, with
-       the benches on ngspice's KLU solver.
+     - The CI log prints each bench's CPU time, the VTUNE search runs included: 110 CPU
+       minutes of benches and 17 minutes on 8 cores in the clean-clone run of 56917b5, with the
+       benches on ngspice's KLU solver.
 
 Findings of the second review
 -----------------------------
@@ -181,7 +182,8 @@ fixed once more. The status column gives the state at the signoff run named in t
      - phase_error, amp_spread and startup over ten seeds at every corner. Met in the CI run
        of 1681e01 (2.67 degrees, 0.46 dB, 1.65 ns), on draws that the PTAT VGV's devices moved;
        the earlier draws gave 3.62 degrees at slow. Met on the extracted core with its HBT units
-       kept apart (CI run of 6e3c01a: 2.90 degrees, 0.57 dB, 1.63 ns); with the units
+       kept apart (CI run of 6e3c01a: 2.90 degrees, 0.57 dB, 1.63 ns; CI run of 56917b5: 2.20 degrees,
+       0.49 dB, 1.55 ns); with the units
        combined as the extraction writes them it read 6.36 degrees (design notes, "HBT units on
        the extracted core").
    * - R2-3
@@ -191,7 +193,8 @@ fixed once more. The status column gives the state at the signoff run named in t
        pair coupling raised to 0.61, which lowers the pair's common-mode inductance at 2f.
      - p160 over ten seeds at every corner; stab. Open: -14.46 dBm on slow sample 9 in the CI
        run of commit d4d1e73 on the core's schematic, -14.56 dBm on slow sample 6 on the
-       extracted core (CI run of 6e3c01a, with the slow runs at 73.9 GHz), and -15.74 dBm in
+       extracted core (CI run of 6e3c01a, with the slow runs at 73.9 GHz; -14.25 dBm in the CI run
+       of 56917b5), and -15.74 dBm in
        the crossed corner with slow transistors and fast passives; stab met.
    * - R2-4
      - After EN falls VBN's helper cannot sink, so the tails stay on for nanoseconds.
@@ -305,10 +308,12 @@ in ``signoff/pending``. The last row is a later finding on the mismatch draws.
    * - R3-8
      - The phase-noise bench ended in a double free at fast.
      - major
-     - The deck ends cleanly at every corner.
-     - phase_noise with a value at all three corners in CI.
+     - The deck ends cleanly at every corner, and reloads the circuit before its noise
+       analysis.
+     - phase_noise with a value at all three corners (signoff sim); the CI run of 56917b5,
+       before the reload, had none at slow.
    * - Draws
-     - Draws beside the ten fixed seeds missed: 4.13 deg on sample 70001, 0.640 dB on sample 24.
+     - Draws beside the ten fixed seeds missed: 4.13 deg on 70001, 0.640 dB on sample 24.
      - major
-     - Buffer tails on one 50 ohm VBN branch, shunt at nine times its area.
-     - phase_error_30, amp_spread_30, make draws.
+     - Buffer tails on one VBN branch; three followers, six tail units.
+     - phase_error_30 and make draws met; amp_spread_30 open (0.622 dB).

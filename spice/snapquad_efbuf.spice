@@ -3,7 +3,7 @@
 .subckt snapquad_efbuf IN OUT VBN VBE VCC VEE
 
 * tap the tank
-xc1 IN tap cap_cmim w=2.0u l=2.0u $ 6 fF, 4.9 fF into the tank at typical with the lower leg and the follower behind it
+xc1 IN tap cap_cmim w=2.0u l=2.0u $ 6 fF, 4.9 fF into the tank at typical with the lower leg and the followers behind it
 xc2 tap VEE cap_cmim w=1.6u l=1.6u $ 4 fF, fixed share of the lower leg so that the follower's junctions set less of the tap ratio
 
 * bias and damp the base
@@ -20,11 +20,11 @@ xre2 em2 emit VEE rppd w=8e-6 l=0.66e-6 b=0
 xre3 em3 emit VEE rppd w=8e-6 l=0.66e-6 b=0
 
 * collector feed
-xrc VCC col VEE rppd w=12e-6 l=1.64e-6 b=0 $ 41 ohm, drops 0.29 V so the follower Vce stays under 1.35 V at slow
+xrc VCC col VEE rppd w=12e-6 l=1.64e-6 b=0 $ 41 ohm, drops 0.25 V so the follower Vce stays under 1.35 V at slow
 xcc col VEE cap_cmim w=30u l=30u $ 1.35 pF, holds the collector at AC ground
 
 * tail, 6 mA from VBN in six unit cells
-xrt emit tail VEE rsil w=8e-6 l=10.4e-6 b=0 $ 10 ohm, without it mu falls to 0.88 near 125 GHz at fast
+xrt emit tail VEE rsil w=8e-6 l=10.4e-6 b=0 $ 10 ohm, without it mu at fast falls from 1.12 to 1.04 near 400 GHz
 xt1 tail VBN te1 VEE npn13G2 Nx=1 $ six units at 1 mA, so that less drawn capacitance loads the emitter and VBN feeds no more base current than before
 xt2 tail VBN te2 VEE npn13G2 Nx=1
 xt3 tail VBN te3 VEE npn13G2 Nx=1

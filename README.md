@@ -32,35 +32,37 @@ ring added for tuning.
 
 ## Results
 
-The figures below are from the runs of `.ci/run` in clean clones of commits 6e3c01a and c5f863b,
-which gave the same values. Every row runs the whole circuit with the core on its extraction
+The figures below are from the run of `.ci/run` in a clean clone of commit 56917b5, except the
+phase-noise row (below). Every row runs the whole circuit with the core on its extraction
 (`make pex-merged`, below) and the other blocks on their schematics; the model rows compare the
 SystemVerilog model with those transistor runs. Mismatch rows cover ten fixed seeds at each
-corner. Open rows stand in `signoff/pending`, and `doc/datasheet.rst` has the full tables and
-curves of the run of 6e3c01a.
+corner and thirty at typical. Open rows stand in `signoff/pending`, and `doc/datasheet.rst` has
+the full tables and curves of that run.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 75.42 GHz (0.5 V) | 73.88 GHz (0.5 V) | 77.09 GHz (0.5 V) |
-| Phase error, nominal devices | at most 3 deg | 0.053 | 0.058 | 0.063 |
-| Phase error, ten seeds | at most 3 deg | 0.27 to 2.87 | 0.25 to 2.90 | 0.31 to 2.79 |
-| Amplitude spread, ten seeds | at most 0.6 dB | 0.10 to 0.55 | 0.09 to 0.51 | 0.13 to 0.57 |
-| 160 GHz output, ten seeds | at least -14 dBm | -9.4 to -8.0 | -14.6 to -12.8 | -7.0 to -5.7 |
-| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.40 to 1.63 | |
-| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.398 | 1.318 | 1.493 |
+| Frequency of the quad run (VTUNE found by the bench) | 79 to 81 GHz | 75.45 GHz (0.5 V) | 73.92 GHz (0.5 V) | 77.12 GHz (0.5 V) |
+| Phase error, nominal devices | at most 3 deg | 0.058 | 0.069 | 0.070 |
+| Phase error, ten seeds | at most 3 deg | 0.43 to 2.20 | 0.44 to 2.19 | 0.41 to 2.16 |
+| Phase error, thirty seeds at typical | at most 3 deg | 0.21 to 2.67 | | |
+| Amplitude spread, ten seeds | at most 0.6 dB | 0.03 to 0.49 | 0.06 to 0.48 | 0.04 to 0.47 |
+| Amplitude spread, thirty seeds at typical | at most 0.6 dB | 0.03 to 0.62 (open) | | |
+| 160 GHz output, ten seeds | at least -14 dBm | -9.0 to -7.8 | -14.3 to -12.7 (open) | -6.6 to -5.5 |
+| Start-up (t_settle), ten seeds at slow | at most 2 ns | | 1.37 to 1.55 | |
+| Peak collector-emitter voltage, ten seeds | at most 1.5 V | 1.394 | 1.334 | 1.489 |
 | Peak base-collector forward voltage, ten seeds | at most 0.4 V | 0.333 | 0.370 | 0.306 |
-| Turn-off (off_settle) | at most 0.5 ns | 0.68 | 0.68 | 0.68 |
-| Supply power, nominal devices | at most 220 mW at typical | 177.4 mW | 163.5 mW | 191.7 mW |
-| Second harmonic at the outputs | at most -20 dBc | -24.3 | -27.7 | -21.6 |
-| Bias settling after EN | at most 0.3 ns | 0.255 | 0.273 | 0.281 |
+| Turn-off (off_settle) | at most 0.5 ns | 0.68 (open) | 0.68 (open) | 0.68 (open) |
+| Supply power, nominal devices | at most 220 mW at typical | 166.7 mW | 153.6 mW | 179.8 mW |
+| Second harmonic at the outputs | at most -20 dBc | -24.7 | -28.1 | -22.0 |
+| Bias settling after EN, nominal devices | at most 0.3 ns | 0.239 | 0.252 | 0.267 |
 | Stability factor, both buffers | at least 1 | 1.060 | 1.063 | 1.057 |
-| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.9 | -99.1 | -99.7 |
-| Base capacitance spread, extracted core alone | at most 0.2 fF | 0.038 | 0.043 | 0.038 |
+| Phase noise at 10 MHz, Leeson estimate (stretch) | at most -95 dBc/Hz | -99.7 | -99.1 | -99.3 |
+| Base capacitance spread, extracted core alone | at most 0.2 fF | 0.041 | 0.043 | 0.038 |
 
 | Tune bench | 0 C | 85 C |
 |---|---|---|
-| Typical | 70.0 to 75.4 GHz | 69.3 to 74.8 GHz |
-| Slow | 68.5 to 73.7 GHz | no value: the oscillation decays at VTUNE 1.4 V |
+| Typical | 70.1 to 75.4 GHz | 69.3 to 74.8 GHz |
+| Slow | 68.6 to 73.8 GHz | no value: the oscillation decays at VTUNE 1.4 V |
 | Fast | 71.8 to 77.2 GHz | 71.1 to 76.8 GHz |
 
 On the extracted core the band lies about 6 GHz under its place on the schematic and is
@@ -68,14 +70,21 @@ narrower (design notes, "Band on the extracted core"): the quad bench's VTUNE se
 0.5 V at every corner, the tune bench reaches at most 77.2 GHz against the 81 GHz that
 tune_high needs, and at slow and 85 C the oscillation decays at VTUNE 1.4 V, so no tune row is
 judged. The model's frequency agrees with the transistors within 0.11% at five tuning voltages,
-and its tuning curve spans 69.8 to 75.2 GHz at typical. The skew bench reads 1.76 degrees of
-I/Q error at the searched VTUNE (0.5 V) and 1.23 at 1.7 V (limit 2.8). Open rows: the band
-(quad_band, the tune rows, model_tune_high), the 160 GHz output at slow (-14.56 dBm on sample
-6), and by far more with slow transistors at 85 C, which the corners do not run, and the
-turn-off time (0.68 ns everywhere). The peak collector-emitter voltage at fast, 1.493 V, is met by 7 mV. The
-phase-noise row is a Leeson estimate from `.noise` and the idle tank's Q, not a periodic noise
-analysis. The same table with the core on its schematic is in this file at commit 5fe9c8b
-(CI run of commit f93f86a).
+and its tuning curve spans 69.8 to 75.2 GHz at typical. The skew bench reads 1.78 degrees of
+I/Q error at the searched VTUNE (0.5 V) and 1.25 at 1.7 V (limit 2.8). Open rows: the band
+(quad_band, the tune rows, model_tune_high), the amplitude spread over the thirty typical draws
+(amp_spread_30, 0.622 dB on sample 14), the 160 GHz output at slow (-14.25 dBm on sample 6), and
+by far more with slow transistors at 85 C, which the corners do not run, and the turn-off time
+(0.68 ns everywhere). The peak collector-emitter voltage at fast, 1.489 V, is met by 11 mV.
+`make draws` reads at most 2.93 degrees and 0.557 dB over the twenty draws of seeds 7 and 8. Over
+the thirty typical draws the amplitude spread has a mean of 0.22 dB, and by the mismatch budget in
+the design notes ("Phase error and spread on other mismatch draws") about one draw in 85 misses
+the phase limit, mostly through the core HBTs' base-collector capacitance. The phase-noise row
+is a Leeson estimate from `.noise` and the idle tank's Q, not a periodic noise analysis. In the
+CI run of 56917b5 its bench found no operating point for the noise analysis at slow, so the row
+comes from `signoff sim signoff/snapquad.toml pnoise` at each corner with the bench that now
+reloads the circuit before that analysis. The same table with the core on its schematic is in
+this file at commit 5fe9c8b (CI run of commit f93f86a).
 
 ## Pins
 
@@ -119,10 +128,9 @@ and a secant step, before the recorded run (its `vtune_v`). The tank coils' coup
 and Python 3 are installed, installs pytest 8.3.4 and NumPy 2.4.6 into `build/pydeps`, runs
 `make test` and prints each bench's CPU time, the VTUNE search runs included. The benches run on
 ngspice's KLU solver, and the phase-noise bench switches to Sparse for its noise analysis, which
-KLU lacks. The run of commit c5f863b in a clean clone took 21.6 minutes on 8 cores, with
-130 CPU minutes of benches. Its longest quad run took 3.7 CPU minutes, its longest tune run 4.5
-and the model bench 8.7. The run of commit 6e3c01a, with the same figures, took 25.1 minutes
-and 152 CPU minutes.
+KLU lacks. The run of commit 56917b5 in a clean clone took 17 minutes on 8 cores, with 110 CPU
+minutes of benches: 53 quad runs (83.8 CPU minutes, the longest 2.2), tune 12.8 (the longest
+2.6), the model bench 5.0, phase noise 4.5 and the three skew benches 3.5.
 
 ## Drawn core
 
