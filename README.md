@@ -82,8 +82,8 @@ the design notes ("Phase error and spread on other mismatch draws") about one dr
 the phase limit, mostly through the core HBTs' base-collector capacitance. The phase-noise row
 is a Leeson estimate from `.noise` and the idle tank's Q, not a periodic noise analysis. In the
 CI run of 56917b5 its bench found no operating point for the noise analysis at slow, so the row
-comes from `signoff sim signoff/snapquad.toml pnoise` at each corner with the bench that now
-reloads the circuit before that analysis. The same table with the core on its schematic is in
+comes from `signoff sim signoff/snapquad.toml pnoise` at each corner with the bench as it stands,
+which reloads the circuit before that analysis. The same table with the core on its schematic is in
 this file at commit 5fe9c8b (CI run of commit f93f86a).
 
 ## Pins
